@@ -1,0 +1,121 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from tagsupply import core, spice, trimming
+
+TARGET = 0.85
+CLOCK_PERIOD = 390.625e-9
+CYCLES = 4
+SETTLING_CYCLES = 1
+SINK = 10e-6
+LOGIC = 10e-6
+
+# the supply's instances in the trim deck and in tag_supply
+INSTANCES = {"xreference": "xreference", "xladder": "xladder", "xregulator": "xregulator", "xcap": "xout"}
+HELD = {"vout"}
+SKIPPED = {"vrect", "ib_por", "vout_dc"}
+NODE = re.compile(r"^([\w.\[\]]+) = ([-+0-9.e]+)$")
+
+
+def trim_pins(code):
+    """Trim bits tied through 10 kohm to the output or to ground, as a tag's fuse bank would hold them."""
+    lines = []
+    for bit in range(6):
+        level = "vout" if code >> bit & 1 else "0"
+        lines.append(f"rtrim{bit} trim{bit} {level} 10k")
+    return "\n".join(lines)
+
+
+def settled_nodes(rail, code, temperature):
+    """.ic cards for every node of the supply side, from its DC operating point on the held rail.
+
+    The whole chain's own operating point does not converge with the reset comparator's hysteresis and
+    the logic in it, so the supply's nodes are held at this solution while the rest is solved.
+    """
+    body = trimming.supply_body(rail, code, temperature, SINK + LOGIC, control="op\nprint all")
+    spice.run(body, "settled")
+    folder = spice.environment()[2]
+    cards = []
+    for line in (folder / "settled.log").read_text().splitlines():
+        match = NODE.match(line.strip())
+        if not match or "#" in match[1] or match[1].startswith("n.") or match[1] in SKIPPED or re.fullmatch(r"trim\d", match[1]):
+            continue
+        name, value = match[1], match[2]
+        instance, _, inner = name.partition(".")
+        if name in HELD:
+            node = name
+        elif inner:
+            node = f"xdut.{INSTANCES[instance]}.{inner}"
+        else:
+            node = f"xdut.{name}"
+        cards.append(f".ic v({node})={value}")
+    if not any(card.startswith(".ic v(vout)=") for card in cards):
+        raise spice.SimulationError("the supply's operating point printed no output voltage")
+    return "\n".join(cards)
+
+
+def deck(pin_dbm, rail, code, held):
+    stop = CYCLES * CLOCK_PERIOD
+    settled = SETTLING_CYCLES * CLOCK_PERIOD
+    return f"""{spice.includes("spice/multiplier.spice", "spice/core.spice", "spice/tag_supply.spice", "benches/logic_load.spice")}
+
+* carrier
+{core.carrier(pin_dbm)}
+
+* macro
+xdut rf 0 vrect vout rst_n clock trim5 trim4 trim3 trim2 trim1 trim0 tag_supply
+{trim_pins(code)}
+
+* tag logic and its sink
+xlogic clock vout 0 logic_load
+isink vout 0 dc {SINK}
+vclock clock_source 0 pulse(0 {TARGET} 100n 1n 1n {CLOCK_PERIOD / 2 - 1e-9} {CLOCK_PERIOD})
+rclock clock_source clock 1k
+
+* start from the settled rail and supply; the operating point holds these and solves the rest
+.ic v(vrect)={rail}
+{core.initial(rail, "xdut.xcore")}
+{held}
+
+* reltol 1e-3 halves the run time and moved the mean output by under 0.1 mV in a 200 ns trial
+.options reltol=1e-3
+
+.control
+save v(vout) v(vrect) v(rst_n)
+tran 50p {stop}
+meas tran vout_high max v(vout) from={settled} to={stop}
+meas tran vout_low min v(vout) from={settled} to={stop}
+meas tran vrect_high max v(vrect) from={settled} to={stop}
+meas tran vrect_low min v(vrect) from={settled} to={stop}
+meas tran reset_end find v(rst_n) at={stop}
+meas tran vout_mean avg v(vout) from={settled} to={stop}
+.endc
+"""
+
+
+def main():
+    pin_dbm = float(os.environ["SIGNOFF_PIN_DBM"])
+    trim = trimming.trim_die("trim")
+    rail = core.settled_rail(pin_dbm, SINK + LOGIC, "rail")
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    held = settled_nodes(rail, trim["code"], temperature)
+    found = spice.run(deck(pin_dbm, rail, trim["code"], held), "chain")
+
+    error = max(abs(found["vout_high"] - TARGET), abs(found["vout_low"] - TARGET)) / TARGET * 100
+    released = found["reset_end"] > TARGET / 2
+    print(f"trim_code = {trim['code']}")
+    print(f"rail_start_v = {rail:.4f}")
+    print(f"vrect_min_v = {found['vrect_low']:.4f}")
+    print(f"vrect_max_v = {found['vrect_high']:.4f}")
+    print(f"vout_mean_v = {found['vout_mean']:.5f}")
+    print(f"vout_ripple_mv = {(found['vout_high'] - found['vout_low']) * 1e3:.3f}")
+    print(f"rst_n_released = {int(released)}")
+    print(f"vout_err_pct = {error:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,38 @@
+* start-up from zero on a rail step
+.param code=32
+.param bit5={floor(code/32)} bit4={floor(code/16)-2*floor(code/32)} bit3={floor(code/8)-2*floor(code/16)}
+.param bit2={floor(code/4)-2*floor(code/8)} bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
+
+* the rail rises in 1 us behind 100 ohm
+vsupply supply 0 pwl(0 0 1u 0 2u {vdd})
+rsupply supply vrect 100
+rload vout 0 {0.85/20u}
+xreference vout vref ib_ota vout ok 0 reference
+xladder vout fb fb_uv fb_ov trim5 trim4 trim3 trim2 trim1 trim0 0 trim_ladder
+xregulator vrect vref fb ib_ota ok vout 0 regulator
+xcap vout 0 out_cap
+etrim5 trim5 0 vout 0 {bit5}
+etrim4 trim4 0 vout 0 {bit4}
+etrim3 trim3 0 vout 0 {bit3}
+etrim2 trim2 0 vout 0 {bit2}
+etrim1 trim1 0 vout 0 {bit1}
+etrim0 trim0 0 vout 0 {bit0}
+
+.control
+save vout vrect ok xregulator.okb
+tran 0.1u 300u uic
+meas tran final_v avg v(vout) from=280u to=300u
+let outside = abs(v(vout) - final_v) - 0.02*final_v
+meas tran last_out_s when outside=0 cross=last
+meas tran vout_peak_v max v(vout)
+meas tran okb_peak_v max v(xregulator.okb)
+meas tran ok_rise_s when v(ok)=0.5 rise=1
+let settle_us = 1e6*(last_out_s - 1u)
+let ok_us = 1e6*(ok_rise_s - 1u)
+let lv_max_v = vout_peak_v
+if okb_peak_v > vout_peak_v
+  let lv_max_v = okb_peak_v
+end
+print settle_us ok_us lv_max_v
+.endc
+.end

@@ -1,0 +1,46 @@
+Design notes
+============
+
+Each entry is a failure met while designing, with its cause and the fix. Figures are from schematic runs with ``signoff sim`` at the corner named.
+
+Core
+----
+
+Pump diodes with the well on the source
+   The first pump stage took 250 uA from a rail held at its settled level. With the n-well of each hv PMOS diode tied to its source, the drain junction was forward-biased by the whole blocking swing. The well now sits on the cathode (gate and drain), which also gives forward body bias while the diode conducts and lowers its threshold.
+
+Limiter leakage at fast hot
+   A sensing stack of 1 um by 3 um hv PMOS drew 8.8 uA at 2.1 V fast hot, with the typical knee at 2.19 V, and took the current that the -4 dBm rail needs. The stack devices were lengthened to 6 um, which gives 0.68 uA at 2.1 V fast hot and still clamps at 2.98 V slow cold.
+
+Carrier-on overshoot at 7 dBm
+   Without a capacitor from the rail to the shunt gate, the rail overshot to 3.26 V when the carrier came on at 7 dBm slow cold. A 0.5 pF capacitor slowed the rise so much that the rail took over 5 us to reach the clamp, and 0.25 pF reaches it in about 3 us with no overshoot.
+
+Rail at -6 dBm slow cold
+   With 20 um diodes the slow cold rail at -6 dBm and 24 uA was 1.80 V. The diodes are now 40 um wide, which gives 2.00 V, and 60 um added only 60 mV more.
+
+Settled rail read low
+   The first settled-rail search read 21 mV low because a straight line across the limiter's bend underestimates the rail. The bracketing interval is now split twice before the rail is interpolated.
+
+Supply
+------
+
+Output capacitor leakage
+   The first output capacitor, 510 pF of lv MOS capacitors, leaked 2 uA through the thin gate oxide. It is now 440 pF of thick-oxide hv NMOS capacitors with 165 pF of cap_cmim stacked over them, at the cost of about 0.11 mm2 instead of the planned 30,000 um2.
+
+Reference start-up at -20 C
+   A single lv PMOS pull-up with its gate at ground was too strong at -20 C and kept injecting current into the reference after start-up. It is now five long devices in series, which pass a few nA.
+
+Start-up kick leakage
+   Leakage of the start-up kick NMOS at fast hot raised the reference by 2.5%. The device is now 0.15 um by 10 um.
+
+Reference level
+   With a 10 um long CTAT diode the zero-temperature-coefficient level sat near 0.34 V. A 0.5 um by 0.5 um lv diode and 17 PTAT resistor segments put it near 0.40 V.
+
+OTA offset against the rail
+   The OTA's offset moved with the rail through the Early effect of short mirrors and unequal mirror drain voltages, and the DC rejection was 47 dB. The mirrors are now 4 um long, and hv cascodes gated by the output hold both mirror drains, which gives 61 dB at typical.
+
+Operating point in the wrong state
+   The operating point failed at slow cold with a 2.1 V rail, and in the load-step transient, and landed in a wrong state. The benches now give ``.nodeset`` values for the output, the reference, ``ok``, the follower's gate and the level-shift latch.
+
+Loop break
+   A 1e6 H loop break did not converge in the operating point. The stability bench breaks the loop with 1 Gohm and 1 F instead.

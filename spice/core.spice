@@ -1,0 +1,6 @@
+* needs spice/multiplier.spice included ahead of this file
+.subckt core rf vrect vss
+xmultiplier rf vrect vss multiplier
+xlimiter vrect vss limiter
+xrail vrect vss rail_cap
+.ends core

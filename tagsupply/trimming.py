@@ -1,0 +1,85 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from tagsupply import core, spice
+
+TRIM_DBM = 0
+TRIM_TEMPERATURE_C = 27
+LOAD_A = 20e-6
+AT_CODE = 32
+TARGET_V = 0.85
+BITS = 6
+
+CODE_LINE = re.compile(r"^code = (\d+)$", re.MULTILINE)
+
+
+def bit_parameters():
+    return "\n".join(f".param bit{bit}={{floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)})}}" for bit in range(BITS))
+
+
+def supply_body(rail_v, code, temp_c, load_a=LOAD_A, control=None):
+    """The supply side fed from a held rail at DC, trim code and load as parameters.
+
+    Every run of one die uses this text with other .param and .temp values only, so that the
+    mismatch drawn from the seed is the same die.
+    """
+    trims = " ".join(f"trim{bit}" for bit in reversed(range(BITS)))
+    drivers = "\n".join(f"etrim{bit} trim{bit} 0 vout 0 {{bit{bit}}}" for bit in range(BITS))
+    analysis = control or "op\nlet vout_dc = v(vout)\nprint vout_dc"
+    return f""".param rail={rail_v:.6g} code={code:d} load={load_a:.6g}
+.temp {temp_c:g}
+{bit_parameters()}
+vrect vrect 0 {{rail}}
+iload vout 0 {{load}}
+xreference vout vref ib_ota vout ok 0 reference
+xladder vout fb fb_uv fb_ov {trims} 0 trim_ladder
+xregulator vrect vref fb ib_ota ok vout 0 regulator
+xcap vout 0 out_cap
+{drivers}
+
+* a start near the settled state keeps the operating point off the ladder's singular first guess
+.nodeset v(vout)=0.85 v(vref)=0.4 v(ok)=0.85 v(xregulator.gate)=1.7 v(xregulator.hold)={{rail}} v(xregulator.release)=0
+
+.control
+{analysis}
+.endc
+"""
+
+
+def held_output(rail_v, code, temp_c, name, **runs):
+    found = spice.run(supply_body(rail_v, code, temp_c), name, **runs)
+    if "vout_dc" not in found:
+        raise spice.SimulationError(f"{name}: no output voltage printed")
+    return found["vout_dc"]
+
+
+def production_code(vout_v, at_code, folder):
+    """Code picked by the production trim script from one measurement file."""
+    reading = Path(folder) / "trim_reading.txt"
+    reading.write_text(f"temp_c = {TRIM_TEMPERATURE_C}\ncode = {at_code}\nvout_v = {vout_v:.4f}\n")
+    done = subprocess.run([sys.executable, "-m", "tagsupply.trim", str(reading)], capture_output=True, text=True,
+                          cwd=Path(__file__).resolve().parent.parent)
+    match = CODE_LINE.search(done.stdout)
+    if done.returncode != 0 or not match:
+        raise spice.SimulationError(f"trim script failed on {reading}: {done.stderr.strip() or done.stdout.strip()}")
+    return int(match[1])
+
+
+def trim_die(name, **runs):
+    """Trim the simulated die as production would, at 27 C and the 0 dBm rail.
+
+    Returns the code, the rail, the untrimmed error in % and the trimmed output in volts.
+    """
+    rail_v = core.settled_rail(TRIM_DBM, LOAD_A, f"{name}_rail", **runs)
+    untrimmed_v = held_output(rail_v, AT_CODE, TRIM_TEMPERATURE_C, f"{name}_untrimmed", **runs)
+    folder = runs.get("folder") or (spice.environment() or (None, None, Path(".")))[2]
+    code = production_code(untrimmed_v, AT_CODE, folder)
+    trimmed_v = held_output(rail_v, code, TRIM_TEMPERATURE_C, f"{name}_trimmed", **runs)
+    return {
+        "code": code,
+        "rail_v": rail_v,
+        "untrimmed_pct": 100 * (untrimmed_v - TARGET_V) / TARGET_V,
+        "trimmed_v": trimmed_v,
+    }
