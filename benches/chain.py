@@ -5,10 +5,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from tagsupply import core, spice, trimming
+from tagsupply import bench, core, spice, trimming
 
-TARGET = 0.85
-CLOCK_PERIOD = 390.625e-9
+TARGET = bench.TARGET_V
+CLOCK_PERIOD = bench.CLOCK_PERIOD
 CYCLES = 4
 SETTLING_CYCLES = 1
 SINK = 10e-6
@@ -19,15 +19,6 @@ INSTANCES = {"xreference": "xreference", "xladder": "xladder", "xregulator": "xr
 HELD = {"vout"}
 SKIPPED = {"vrect", "ib_por", "vout_dc"}
 NODE = re.compile(r"^([\w.\[\]]+) = ([-+0-9.e]+)$")
-
-
-def trim_pins(code):
-    """Trim bits tied through 10 kohm to the output or to ground, as a tag's fuse bank would hold them."""
-    lines = []
-    for bit in range(6):
-        level = "vout" if code >> bit & 1 else "0"
-        lines.append(f"rtrim{bit} trim{bit} {level} 10k")
-    return "\n".join(lines)
 
 
 def settled_nodes(rail, code, temperature):
@@ -68,13 +59,12 @@ def deck(pin_dbm, rail, code, held):
 
 * macro
 xdut rf 0 vrect vout rst_n clock trim5 trim4 trim3 trim2 trim1 trim0 tag_supply
-{trim_pins(code)}
+{bench.trim_pins(code)}
 
 * tag logic and its sink
 xlogic clock vout 0 logic_load
 isink vout 0 dc {SINK}
-vclock clock_source 0 pulse(0 {TARGET} 100n 1n 1n {CLOCK_PERIOD / 2 - 1e-9} {CLOCK_PERIOD})
-rclock clock_source clock 1k
+{bench.clock()}
 
 * start from the settled rail and supply; the operating point holds these and solves the rest
 .ic v(vrect)={rail}
@@ -93,6 +83,7 @@ meas tran vrect_high max v(vrect) from={settled} to={stop}
 meas tran vrect_low min v(vrect) from={settled} to={stop}
 meas tran reset_end find v(rst_n) at={stop}
 meas tran vout_mean avg v(vout) from={settled} to={stop}
+print vout_high vout_low vrect_high vrect_low reset_end vout_mean
 .endc
 """
 

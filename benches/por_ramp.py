@@ -6,13 +6,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from tagsupply import spice, trimming
+from tagsupply import bench, spice, trimming
 
-TARGET = 0.85
+TARGET = bench.TARGET_V
 LOAD_OHMS = 42.5e3
-CLOCK_PERIOD = 390.625e-9
-BITS = 6
-LOGIC_FLOOR_V = 0.45
 
 # The rail moves fast below 1.2 V, where the output is far below the window, and slowly above,
 # where reset acts; 20 mV/us lets the output follow.
@@ -22,11 +19,6 @@ SLOW_FROM_V = 1.2
 HOLD_US = 30
 CARRIER_LOSS_V_PER_US = 0.05
 SETTLE_US = 60
-
-
-def trim_pins(code):
-    """Trim bits tied through 10 kohm to the output or to ground, as a fuse bank would hold them."""
-    return "\n".join(f"rtrim{bit} trim{bit} {'vout' if code >> bit & 1 else '0'} 10k" for bit in range(BITS))
 
 
 def rail_ramp(rail):
@@ -46,24 +38,17 @@ def carrier_loss(rail):
 
 
 def deck(code, points, data):
-    trims = " ".join(f"trim{bit}" for bit in reversed(range(BITS)))
     ramp = " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
     stop = points[-1][0]
-    return f"""* supply blocks in the order of the trim runs, so that one seed draws the same die
-xreference vout vref ib_ota ib_por ok 0 reference
-xladder vout fb fb_uv fb_ov {trims} 0 trim_ladder
-xregulator vrect vref fb ib_ota ok vout 0 regulator
-xcap vout 0 out_cap
-{trim_pins(code)}
+    return f"""{bench.supply(code)}
 
 * reset
-xcomparator vout vref fb_uv fb_ov ib_por ok por_ok 0 por_cmp
-xsync clock por_ok rst_n vout 0 por_sync
+{bench.reset()}
 
 * bench rail and load; the clock comes through 1 kohm into two inverters run from the output
 vrect vrect 0 pwl({ramp})
 rload vout 0 {LOAD_OHMS:g}
-vclock clock_source 0 pulse(0 {TARGET} 100n 2n 2n {CLOCK_PERIOD / 2 - 2e-9:.6g} {CLOCK_PERIOD:.6g})
+vclock clock_source 0 pulse(0 {TARGET} 100n 2n 2n {bench.CLOCK_PERIOD / 2 - 2e-9:.6g} {bench.CLOCK_PERIOD:.6g})
 rclock clock_source clock_in 1k
 xclockp1 clock_n clock_in vout vout sg13_lv_pmos w=1u l=0.13u
 xclockn1 clock_n clock_in 0 0 sg13_lv_nmos w=0.5u l=0.13u
@@ -96,7 +81,7 @@ def released(vout, reset):
     Below 0.45 V the cells do not switch at the slow cold corner (lv threshold up to 0.55 V): every node
     of the logic, rst_n too, sits at a ratio of leakages there, so it is no logic level and is not judged.
     """
-    return (reset > vout / 2) & (vout > LOGIC_FLOOR_V)
+    return (reset > vout / 2) & (vout > bench.LOGIC_FLOOR_V)
 
 
 def error_pct(vout):

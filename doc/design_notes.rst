@@ -44,3 +44,36 @@ Operating point in the wrong state
 
 Loop break
    A 1e6 H loop break did not converge in the operating point. The stability bench breaks the loop with 1 Gohm and 1 F instead.
+
+Reset
+-----
+
+Comparator delay at the carrier-loss slope
+   The first stage's pole (gain times load capacitance over transconductance, about 340 ns) made the low trip 8.6 mV late on a 0.05 V/us fall. A tail of 24 units and a 0.5 um by 0.5 um second stage bring the lag to 4.6 mV.
+
+Narrow-width effect in the bias mirrors
+   An 8 um by 1 um lv NMOS mirror gave a ratio of 17 where 8 was drawn. Every bias device is now built from 1 um wide fingers.
+
+Hysteresis device
+   A 0.7 um hysteresis device gave 0.3 mV of hysteresis instead of 2 mV. It was sized by simulation to 1.0 um.
+
+Second stage tripping early
+   A wide second-stage PMOS tripped 3 to 4 mV early and released 8 mV late at fast hot, near the edge of regulation. It is now 0.5 um by 0.5 um with a sink of three units.
+
+Undriven reset after synthesis
+   Yosys' dfflibmap without the Liberty read as a library first left ``rst_n`` undriven. The synthesis script now reads it with ``read_liberty -lib`` before mapping.
+
+Unknown reset in the RTL bench
+   With ``por_ok`` starting at 0 there is no falling edge, so the RTL's ``rst_n`` started unknown. The bench drives ``por_ok`` from unknown to 0.
+
+Trim range check
+   The trim script's range check assumed an output that rises with the code, so a reversed law raised an error instead of picking a wrong code. The check no longer assumes an order, and the tests see codes 20 and 44 swapped.
+
+Logic below 0.45 V
+   At slow cold with the output under 0.42 V every logic node sits at a ratio of leakages (``rst_n`` near 0.55 times the output). The ramp bench does not judge ``rst_n`` below 0.45 V.
+
+Whole-chain operating point
+   The operating point of the whole chain did not converge once the reset comparator's hysteresis, ``por_sync`` or the logic load was present, and ngspice fell back to a transient start from zero. The chain bench now solves the supply side alone on the held rail first, and holds its nodes at that solution while the operating point of the rest is found.
+
+Trim ladder run time
+   With 550 unit resistors and three selector trees the ladder made a carrier-rate run ten times slower than the rest of the chain. The units below the lowest tap and above the highest are now one resistor each, which halved the run time. The tap ratios move only by the end contacts that the merge removes, and the trim takes that up.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by readers who had no part in it and were given only the requirements and the plan. Each finding below is a failing case worked through by hand. A second reading of the plan added findings 10 to 12. The last column names the bench or row that now shows the case, and the state of that case in the first cut.
+The plan was reviewed before design against the requirements alone. Each finding below is a failing case worked through by hand, and findings 10 to 12 came from a second reading of the plan. The last column names the bench or row that now shows the case.
 
 .. list-table::
    :header-rows: 1

@@ -1,0 +1,65 @@
+Tag supply macro
+================
+
+The macro supplies the logic of a passive 915 MHz UHF RFID tag on IHP SG13G2 from the antenna's carrier. It delivers a trimmed 0.85 V rail within 2% from -4 dBm to 7 dBm of input power while the logic switches, and it holds the logic in reset whenever that rail is out of reach.
+
+Design
+------
+
+The carrier reaches ``rf`` through an off-chip L-match. Three ``pump_stage`` cells, each a pair of diode-connected sg13_hv PMOS with a 2 pF pump and a 2 pF storage capacitor, charge the unregulated rail ``vrect`` against the 100 pF ``rail_cap``. The ``limiter`` holds ``vrect`` below 3.2 V: two long-channel hv PMOS in series sense the rail into a resistor whose top drives a 500 um hv NMOS shunt, and a small capacitor from the rail to the shunt gate lets the clamp act on the carrier-on edge.
+
+A self-cascode subthreshold ``reference``, supplied from ``vout``, gives ``vref`` near 0.4 V, the bias currents of the regulator and the reset comparator, and ``ok`` once ``vref`` is valid. The ``regulator`` is a current-mirror OTA on hv devices with an hv PMOS input pair, supplied from ``vrect``, driving the gate of an hv NMOS follower whose source is ``vout``. The dominant pole is the follower's gate. Until ``ok`` rises, a bounded pre-bias holds the gate near a follower replica plus one diode, so the output rises far enough for the reference to start and no further. The ``trim_ladder`` is an rhigh string from ``vout`` that sets the feedback ratio from the 6-bit trim code and gives the comparator its window taps ``fb_uv`` and ``fb_ov``. ``out_cap`` holds ``vout`` against the logic's switching charge.
+
+The reset comparator ``por_cmp`` runs from ``vout`` and compares ``fb_uv`` and ``fb_ov`` with ``vref``. Its output ``por_ok`` is high only while the output lies inside the window, ``ok`` is high and the supply guard holds. ``por_sync`` asserts ``rst_n`` at once when ``por_ok`` falls and releases it on the fourth rising edge of ``clk`` after ``por_ok`` rises.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - ``rf``
+     - input
+     - carrier
+     - antenna side of the macro, behind the L-match
+   * - ``vss``
+     - supply
+     - 0 V
+     - ground
+   * - ``vrect``
+     - output
+     - 2.1 to 3.2 V
+     - unregulated rail
+   * - ``vout``
+     - output
+     - 0.85 V
+     - regulated rail of the tag logic
+   * - ``rst_n``
+     - output
+     - ``vout`` logic
+     - low while the output is out of reach
+   * - ``clk``
+     - input
+     - ``vout`` logic
+     - tag clock, which times the reset release
+   * - ``trim5`` to ``trim0``
+     - input
+     - ``vout`` logic
+     - trim code, 0 gives the lowest output and 63 the highest
+
+Trim
+----
+
+Each die is trimmed once at 27 C and 0 dBm. The production script ``python3 -m tagsupply.trim READING`` reads one measurement of ``vout`` at a known code and prints the code that brings the output nearest 0.85 V, using the ladder law in ``tagsupply/ladder.py``. A reading file holds three lines, for example::
+
+   temp_c = 27
+   code = 32
+   vout_v = 0.8412
+
+The script refuses a reading with a missing, repeated or unknown field, a value that is not a number, a temperature other than 27 C, a code outside 0 to 63, an implausible voltage, or a target beyond the ladder's reach, and exits with an error.
+
+RESULTS
