@@ -77,3 +77,9 @@ Whole-chain operating point
 
 Trim ladder run time
    With 550 unit resistors and three selector trees the ladder made a carrier-rate run ten times slower than the rest of the chain. The units below the lowest tap and above the highest are now one resistor each, which halved the run time. The tap ratios move only by the end contacts that the merge removes, and the trim takes that up.
+
+Ladder with one selector at the top
+   A ladder that selects where the output enters the string, with fixed taps for ``fb``, ``fb_uv`` and ``fb_ov``, gave exact 4.00% windows and ran ten times faster, but the supply's operating point then settled with the follower off and the output negative at 3.2 V, and the start-up transient stopped as the selector turned on near 0.6 V. With lv PMOS switches, gate tunnelling and off leakage also moved the ratio by up to 0.3% at fast hot. The three-tree ladder was kept. The top-selector ladder waits for a start-up that does not pass through a selector which is still off.
+
+Time step collapse when the reset comparator switches
+   With ``por_cmp`` on the regulated output, ngspice stops with "timestep too small" at the instant the comparator's hysteresis loop switches, at every maximum step from 20 ns up, with reltol 1e-3, a first-order integration or KLU. The comparator alone on a fixed supply switches cleanly. The ramp bench runs with a 5 ns maximum step, which takes about 35 minutes a corner, and the load-step, start-up and quiescent benches leave the reset parts out. The hysteresis nodes need real capacitance or a loop that regenerates less.
