@@ -1,15 +1,13 @@
 CODES = 64
-UNITS = 550
 BASE = 231
-UNDER_VOLTAGE = 0.040
-OVER_VOLTAGE = 0.040
+BELOW_FB = 122
 
 
 def ratio(code):
-    """fb over top for a code: code 0 taps highest, so it gives the lowest output."""
+    """fb over top for a code: each code adds one unit above the taps, so code 0 gives the lowest output."""
     if not 0 <= code < CODES or int(code) != code:
         raise ValueError(f"trim code {code!r} is not a whole number from 0 to {CODES - 1}")
-    return (BASE + CODES - 1 - code) / UNITS
+    return BELOW_FB / (BASE + code)
 
 
 def gain(code):

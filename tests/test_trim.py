@@ -10,13 +10,13 @@ CASES = Path(__file__).parent / "cases" / "trim"
 ROOT = Path(__file__).parent.parent
 
 
-# answers by hand: vout(code) = measured * (294 - at_code) / (294 - code), nearest to 0.85 V
+# answers by hand: vout(code) = measured * (231 + code) / (231 + at_code), nearest to 0.85 V
 @pytest.mark.parametrize("measured_v, at_code, expected", [
-    (0.8412, 32, 35),  # 0.85094 at 35, 0.84767 at 34
-    (0.8100, 32, 44),  # low reading: 0.84888 at 44, 0.85229 at 45
-    (0.8900, 32, 20),  # high reading: 0.85102 at 20, 0.84793 at 19
-    (0.7800, 0, 24),   # 0.84933 at 24, 0.85249 at 25
-    (0.9300, 63, 41),  # 0.84913 at 41, 0.85250 at 42
+    (0.8412, 32, 35),  # 0.85080 at 35, 0.84760 at 34
+    (0.8100, 32, 45),  # low reading: 0.85004 at 45, 0.84696 at 44
+    (0.8900, 32, 20),  # high reading: 0.84939 at 20, 0.85278 at 21
+    (0.7800, 0, 21),   # 0.85091 at 21, 0.84753 at 20
+    (0.9300, 63, 38),  # 0.85092 at 38, 0.84776 at 37
 ])
 def test_known_answers(measured_v, at_code, expected):
     assert trim.pick_code(measured_v, at_code) == expected
@@ -38,13 +38,13 @@ def answer(measured_v, at_code):
 
 
 def test_reversed_law_is_caught(monkeypatch):
-    monkeypatch.setattr(ladder, "ratio", lambda code: (ladder.BASE + code) / ladder.UNITS)
-    assert answer(0.8100, 32) != 44
+    monkeypatch.setattr(ladder, "ratio", lambda code: ladder.BELOW_FB / (ladder.BASE + ladder.CODES - 1 - code))
+    assert answer(0.8100, 32) != 45
     assert answer(0.8900, 32) != 20
 
 
 def test_predicted_output_follows_ladder_gain():
-    assert trim.output(0.8412, 32, 35) == pytest.approx(0.8412 * 262 / 259, rel=1e-12)
+    assert trim.output(0.8412, 32, 35) == pytest.approx(0.8412 * 266 / 263, rel=1e-12)
 
 
 def test_nominal_file():
