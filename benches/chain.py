@@ -17,25 +17,25 @@ LOGIC = 10e-6
 # the supply's instances in the trim deck and in tag_supply
 INSTANCES = {"xreference": "xreference", "xladder": "xladder", "xregulator": "xregulator", "xcap": "xout"}
 HELD = {"vout"}
-SKIPPED = {"vrect", "ib_por", "vout_dc"}
-NODE = re.compile(r"^([\w.\[\]]+) = ([-+0-9.e]+)$")
+SKIPPED = {"vrect", "ib_por"}
+NODE = re.compile(r"v\(([\w.\[\]#]+)\)")
 
 
 def settled_nodes(rail, code, temperature):
-    """.ic cards for every node of the supply side, from its DC operating point on the held rail.
+    """.ic cards for every node of the supply side, from its settled state on the held rail.
 
     The whole chain's own operating point does not converge with the reset comparator's hysteresis and
     the logic in it, so the supply's nodes are held at this solution while the rest is solved.
     """
-    body = trimming.supply_body(rail, code, temperature, SINK + LOGIC, control="op\nprint all")
+    settle = "tran 0.2u 200u 199u\nset filetype=ascii\nwrite settled.raw"
+    body = trimming.supply_body(rail, code, temperature, SINK + LOGIC, control=settle)
     spice.run(body, "settled")
-    folder = spice.environment()[2]
     cards = []
-    for line in (folder / "settled.log").read_text().splitlines():
-        match = NODE.match(line.strip())
+    for vector, value in spice.final_values(spice.environment()[2] / "settled.raw").items():
+        match = NODE.fullmatch(vector)
         if not match or "#" in match[1] or match[1].startswith("n.") or match[1] in SKIPPED or re.fullmatch(r"trim\d", match[1]):
             continue
-        name, value = match[1], match[2]
+        name = match[1]
         instance, _, inner = name.partition(".")
         if name in HELD:
             node = name
@@ -43,9 +43,9 @@ def settled_nodes(rail, code, temperature):
             node = f"xdut.{INSTANCES[instance]}.{inner}"
         else:
             node = f"xdut.{name}"
-        cards.append(f".ic v({node})={value}")
+        cards.append(f".ic v({node})={value:.9g}")
     if not any(card.startswith(".ic v(vout)=") for card in cards):
-        raise spice.SimulationError("the supply's operating point printed no output voltage")
+        raise spice.SimulationError("the supply's settled state holds no output voltage")
     return "\n".join(cards)
 
 

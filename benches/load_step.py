@@ -6,10 +6,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tagsupply import core, spice, trimming
 
+# the supply settles from its start levels for 150 us before the step, at steps of up to 0.1 us
 STEP_CONTROL = """save vout
-tran 10n 60u
-meas tran before_v avg v(vout) from=15u to=20u
-meas tran lowest_v min v(vout) from=20u to=60u
+tran 10n 200u 140u 0.1u
+meas tran before_v avg v(vout) from=145u to=150u
+meas tran lowest_v min v(vout) from=150u to=200u
 let dip_mv = 1000*(before_v - lowest_v)
 print dip_mv"""
 
@@ -18,7 +19,7 @@ def main():
     temp_c = float(os.environ["SIGNOFF_TEMP"])
     try:
         die = trimming.trim_die("load_step")
-        load = "pulse(10u 50u 20u 10n 10n 1 2)"
+        load = "pulse(10u 50u 150u 10n 10n 1 2)"
         body = trimming.supply_body(die["rail_v"], die["code"], temp_c, control=STEP_CONTROL)
         body = body.replace("iload vout 0 {load}", f"iload vout 0 {load}")
         found = spice.run(body, "step")

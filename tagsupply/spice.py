@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -71,6 +72,26 @@ def run(body, name, folder=None, header=None, netlist=None, timeout=1800, may_fa
     found = figures(done.stdout)
     return {name: value for name, value in found.items() if name not in failed}
 
+
+def final_values(path):
+    """The last point of every vector in an ngspice raw file written with filetype=ascii, by name."""
+    try:
+        lines = Path(path).read_text().splitlines()
+        names_at, values_at = lines.index("Variables:"), lines.index("Values:")
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"{path}: no ASCII raw file ({error})") from None
+    names = [line.split()[1] for line in lines[names_at + 1:values_at] if line.strip()]
+    numbers = " ".join(lines[values_at + 1:]).split()
+    width = len(names) + 1
+    if not names or not numbers or len(numbers) % width:
+        raise SimulationError(f"{path}: {len(numbers)} numbers do not fill points of {len(names)} vectors")
+    try:
+        values = [float(number) for number in numbers[-width + 1:]]
+    except ValueError as error:
+        raise SimulationError(f"{path}: {error}") from None
+    if not all(map(math.isfinite, values)):
+        raise SimulationError(f"{path}: the last point is not finite")
+    return dict(zip(names, values))
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck

@@ -14,20 +14,28 @@ BITS = 6
 
 CODE_LINE = re.compile(r"^code = (\d+)$", re.MULTILINE)
 
+# the output is read twice, 50 us apart, and must agree within SETTLED_V
+SETTLE = """tran 0.2u 200u 140u
+meas tran vout_early find v(vout) at=150u
+meas tran vout_dc find v(vout) at=200u
+print vout_early vout_dc"""
+SETTLED_V = 0.2e-3
+
 
 def bit_parameters():
     return "\n".join(f".param bit{bit}={{floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)})}}" for bit in range(BITS))
 
 
 def supply_body(rail_v, code, temp_c, load_a=LOAD_A, control=None):
-    """The supply side fed from a held rail at DC, trim code and load as parameters.
+    """The supply side fed from a held rail, trim code and load as parameters.
 
     Every run of one die uses this text with other .param and .temp values only, so that the
-    mismatch drawn from the seed is the same die.
+    mismatch drawn from the seed is the same die. The default analysis lets the supply settle
+    from a start near its regulated state and prints the output at two times.
     """
     trims = " ".join(f"trim{bit}" for bit in reversed(range(BITS)))
     drivers = "\n".join(f"etrim{bit} trim{bit} 0 vout 0 {{bit{bit}}}" for bit in range(BITS))
-    analysis = control or "op\nlet vout_dc = v(vout)\nprint vout_dc"
+    analysis = control or SETTLE
     return f""".param rail={rail_v:.6g} code={code:d} load={load_a:.6g}
 .temp {temp_c:g}
 {bit_parameters()}
@@ -39,8 +47,12 @@ xregulator vrect vref fb ib_ota ok vout 0 regulator
 xcap vout 0 out_cap
 {drivers}
 
-* a start near the settled state keeps the operating point off the ladder's singular first guess
-.nodeset v(vout)=0.85 v(vref)=0.4 v(ok)=0.85 v(xregulator.gate)=1.7 v(xregulator.hold)={{rail}} v(xregulator.release)=0
+* The operating point has a second solution with the reference off and the sink pulling the output
+* below ground, and Newton finds it from some rails and codes. The transient's initial solution holds
+* these levels instead, and the supply settles from there.
+.ic v(vout)=0.85 v(vref)=0.4 v(ok)=0.85 v(fb)=0.4 v(xreference.vn)=0.2 v(xreference.vp)=0.42
+.ic v(ib_ota)={{rail-0.75}} v(xregulator.pmirror)={{rail-0.6}} v(xregulator.gate)=1.6
+.ic v(xregulator.hold)={{rail}} v(xregulator.release)=0
 
 .control
 {analysis}
@@ -50,8 +62,10 @@ xcap vout 0 out_cap
 
 def held_output(rail_v, code, temp_c, name, **runs):
     found = spice.run(supply_body(rail_v, code, temp_c), name, **runs)
-    if "vout_dc" not in found:
+    if "vout_dc" not in found or "vout_early" not in found:
         raise spice.SimulationError(f"{name}: no output voltage printed")
+    if abs(found["vout_dc"] - found["vout_early"]) > SETTLED_V:
+        raise spice.SimulationError(f"{name}: the output moved from {found['vout_early']:.5f} to {found['vout_dc']:.5f} V in the last 50 us")
     return found["vout_dc"]
 
 

@@ -51,3 +51,32 @@ def test_no_header_outside_a_bench(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(spice.SimulationError):
         spice.run("", "case", folder=tmp_path)
+
+
+def test_final_values_read_the_last_point(tmp_path):
+    body = """xdivider top middle 0 divider
+vtop top 0 pwl(0 0 10n {vdd} 20n 2)
+.control
+tran 1n 20n
+set filetype=ascii
+write last.raw
+.endc
+"""
+    run(body, tmp_path)
+    values = spice.final_values(tmp_path / "last.raw")
+    assert values["v(top)"] == pytest.approx(2.0, rel=1e-6)
+    assert values["v(middle)"] == pytest.approx(0.5, rel=1e-6)
+
+
+def test_cut_raw_file_fails(tmp_path):
+    raw = tmp_path / "cut.raw"
+    raw.write_text("Variables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nValues:\n 0\t1e-9\n\t0.5\n 1\t2e-9\n")
+    with pytest.raises(spice.SimulationError):
+        spice.final_values(raw)
+
+
+def test_file_that_is_not_raw_fails(tmp_path):
+    text = tmp_path / "log.txt"
+    text.write_text("vout = 0.85\n")
+    with pytest.raises(spice.SimulationError):
+        spice.final_values(text)
