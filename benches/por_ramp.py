@@ -57,8 +57,7 @@ xclockn2 clock clock_n 0 0 sg13_lv_nmos w=1u l=0.13u
 
 .control
 save v(vout) v(rst_n) v(vrect)
-* Steps above 5 ns stop with "timestep too small" in the reference at the instant por_ok rises.
-tran 5n {stop:.6g} 0 5n
+tran 20n {stop:.6g}
 wrdata {data} v(vout) v(rst_n) v(vrect)
 .endc
 """

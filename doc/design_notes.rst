@@ -76,10 +76,22 @@ Whole-chain operating point
    The operating point of the whole chain did not converge once the reset comparator's hysteresis, ``por_sync`` or the logic load was present, and ngspice fell back to a transient start from zero. The chain bench now solves the supply side alone on the held rail first, and holds its nodes at that solution while the operating point of the rest is found.
 
 Trim ladder run time
-   With 550 unit resistors and three selector trees the ladder made a carrier-rate run ten times slower than the rest of the chain. The units below the lowest tap and above the highest are now one resistor each, which halved the run time. The tap ratios move only by the end contacts that the merge removes, and the trim takes that up.
+   With 550 unit resistors and three selector trees of 252 switches each, the ladder made a carrier-rate run ten times slower than the rest of the chain, and a 214 us ramp with the reset parts took 13 minutes at tt. Merging the units below the lowest tap and above the highest halved that. The ladder is now a series trim: six binary segments of rhigh at the top of the string, each shorted by an lv PMOS whose gate is its trim pin, above a fixed string that holds the three taps. The window ratios no longer depend on the code, the ladder has six switches, and the same ramp runs in about one minute.
 
 Ladder with one selector at the top
-   A ladder that selects where the output enters the string, with fixed taps for ``fb``, ``fb_uv`` and ``fb_ov``, gave exact 4.00% windows and ran ten times faster, but the supply's operating point then settled with the follower off and the output negative at 3.2 V, and the start-up transient stopped as the selector turned on near 0.6 V. With lv PMOS switches, gate tunnelling and off leakage also moved the ratio by up to 0.3% at fast hot. The three-tree ladder was kept. The top-selector ladder waits for a start-up that does not pass through a selector which is still off.
+   A ladder that selects where the output enters the string, with fixed taps for ``fb``, ``fb_uv`` and ``fb_ov``, gave exact windows and ran ten times faster, but the supply's operating point then settled with the follower off and the output negative at 3.2 V, and the start-up transient stopped as the selector turned on near 0.6 V. The series trim ladder keeps the string connected at every code and at every output level, since its switches only short segments.
+
+Switch resistance in the series trim ladder
+   With equal 0.5 um long switches the step from code 31 to 32 was 0.30% against 0.38% beside it, since the MSB switch, whose source sits lowest, was far more resistive than its share. The switches are now 0.13 um long and scaled with their segments, the MSB one wider than its binary share, which gives steps of 0.34 to 0.43% following the ladder law at tt, slow_cold, fast_hot and the crossings ss 70 C and ff -20 C. The law's step grows towards code 0, so the largest step is 0.43% there.
+
+Ladder centre against the first cut's reference
+   With 125 units below ``fb`` the fast_hot die read 0.7564 V at code 32 and needed more than code 63 gives, so the load-step bench could not trim it, and the slow_cold die trimmed to code 2. With 122 units the slow_cold die trims to code 1 and the fast_hot die to code 63. The ladder spans the same 27% either way, and the first cut's reference spreads over nearly all of it.
+
+Phase margin with the series ladder
+   The series ladder took the fast_hot margin at 10 uA from 50.6 to 49.3 degrees. A 0.29 pF MIM capacitor from the top of the string to ``fb`` adds a zero near 200 kHz, which gives 54.0 degrees there and 62.6 to 81.1 degrees elsewhere.
+
+Held-rail operating point in the dead state
+   With the series ladder the held-rail operating point at 2.727 V, code 32 and 20 uA fell into a second solution in which the reference is off and the ideal sink pulls the output to -0.08 V. Gmin and source stepping both failed and the transient start ended there. Other rails and codes converged. The held-rail decks now hold the supply's main nodes near their regulated levels in the transient's initial solution and let it settle for 200 us, and the output is read twice 50 us apart and must agree within 0.2 mV. A start with uic instead stopped with "timestep too small" on two of 16 tt mismatch samples. The chain takes its supply state from the last point of the same transient.
 
 Time step collapse when the reset comparator switches
-   With ``por_cmp`` on the regulated output, ngspice stops with "timestep too small" at the instant the comparator's hysteresis loop switches, at every maximum step from 20 ns up, with reltol 1e-3, a first-order integration or KLU. The comparator alone on a fixed supply switches cleanly. The ramp bench runs with a 5 ns maximum step, which takes about 35 minutes a corner, and the load-step, start-up and quiescent benches leave the reset parts out. The hysteresis nodes need real capacitance or a loop that regenerates less.
+   With ``por_cmp`` on the regulated output, ngspice stops with "timestep too small" at node ``xreference.vn`` at the instant the window comparator switches. With the series ladder the ramp runs at a 20 ns step in about one minute until that instant, 115.6 us at tt. Moving the hysteresis device's gate from ``vref`` to ``fb_uv``, a larger gmin, the trapezoidal method, KLU, an ideal buffer between ``vref`` and the comparator, and an RC filter from ``vout`` to the supply of ``por_cmp`` and ``por_sync`` did not help. 1 pF on ``vn`` carried the tt ramp past the stop, but the whole ramp then ran for over 15 minutes without finishing. Reltol 1e-3 carried the nominal tt and slow_cold ramps through and still stopped at fast_hot and on every tt mismatch sample. The reference alone on a ramped supply runs cleanly at fast_hot, and the tt ramp runs through at reltol 1e-4 when ``por_cmp`` and ``por_sync`` are supplied from an ideal copy of ``vout``. The cause in the circuit is not found yet, and the ramp bench stops there.
