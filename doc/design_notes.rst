@@ -93,5 +93,5 @@ Phase margin with the series ladder
 Held-rail operating point in the dead state
    With the series ladder the held-rail operating point at 2.727 V, code 32 and 20 uA fell into a second solution in which the reference is off and the ideal sink pulls the output to -0.08 V. Gmin and source stepping both failed and the transient start ended there. Other rails and codes converged. The held-rail decks now hold the supply's main nodes near their regulated levels in the transient's initial solution and let it settle for 200 us, and the output is read twice 50 us apart and must agree within 0.2 mV. A start with uic instead stopped with "timestep too small" on two of 16 tt mismatch samples. The chain takes its supply state from the last point of the same transient.
 
-Time step collapse when the reset comparator switches
-   With ``por_cmp`` on the regulated output, ngspice stops with "timestep too small" at node ``xreference.vn`` at the instant the window comparator switches. With the series ladder the ramp runs at a 20 ns step in about one minute until that instant, 115.6 us at tt. Moving the hysteresis device's gate from ``vref`` to ``fb_uv``, a larger gmin, the trapezoidal method, KLU, an ideal buffer between ``vref`` and the comparator, and an RC filter from ``vout`` to the supply of ``por_cmp`` and ``por_sync`` did not help. 1 pF on ``vn`` carried the tt ramp past the stop, but the whole ramp then ran for over 15 minutes without finishing. Reltol 1e-3 carried the nominal tt and slow_cold ramps through and still stopped at fast_hot and on every tt mismatch sample. The reference alone on a ramped supply runs cleanly at fast_hot, and the tt ramp runs through at reltol 1e-4 when ``por_cmp`` and ``por_sync`` are supplied from an ideal copy of ``vout``. The cause in the circuit is not found yet, and the ramp bench stops there.
+Time step collapse when the reset parts switch
+   With ``por_cmp`` and ``por_sync`` on the regulated output, ngspice stops with "timestep too small" as the reset switches. The node that the message names is only the first node of the netlist: it read ``xreference.vn`` in the ramp deck and ``ib_por`` once the reset instances were listed first. The stop is reproduced without the supply, on one ``sg13g2_dfrbpq_1`` run from a fixed 0.87 V with a 2.56 MHz clock and a reset that toggles every 1.1 us, at maximum steps of 2, 5 and 20 ns, with reltol 1e-3, KLU, the trapezoidal method, first-order gear or a larger gmin. The same deck runs through at a 1 ns maximum step, as do ``sg13g2_dfrbp_1`` and a chain of four flip-flops with the tie cell. Without the clock it runs through at 20 ns. In the ramp deck at 20 ns, holding ``por_sync`` in reset or feeding the comparator and ``por_sync`` from an ideal copy of ``vout`` carried the tt ramp through. The comparator changes that were tried (hysteresis device on ``fb_uv``, no hysteresis, three output inverters), an ideal buffer on ``vref``, an RC filter on the reset parts' supply, rshunt and itl4 did not. At a 1 ns maximum step the whole tt ramp runs through in 11 minutes (released 4.1% high and asserted 4.5% low at code 32, untrimmed), fast_hot still stops at 115.9 us, and at slow_cold the output never rises above 0.49 V on the slow ramp to 2.1 V. The ramp bench runs at a 20 ns maximum step, where it stops. The cause is not found yet.

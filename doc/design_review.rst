@@ -61,12 +61,12 @@ The plan was reviewed before design against the requirements alone. Each finding
      - The reset can stay released with the output more than 5% low. Comparator offset (0.75%), assert delay at the carrier-loss slope (0.88%), reference drift, the trim step and the OTA offset, which the trim removes from the output but not from the comparator, move the 4.0% trip to about 6.5%.
      - breaks the reset rule
      - Every term budgeted, offsets and delay reduced until the worst trip lies within 5%, and the ramp bench run with mismatch samples and at the carrier-loss slope.
-     - por_ramp bench; open, the ramp stops where the comparator switches, and the budget comes to 6.8%
+     - por_ramp bench; open, the ramp stops where the reset flip-flops switch, and the budget comes to about 5.4% with the low trip now fixed at 3.2%
    * - 11
-     - A 10 to 50 uA load step at 70 C dips near 4.7% because a 60 kHz loop cannot lift the gate before the dip peaks, so the unfiltered 4.0% comparator resets the logic on an allowed step.
+     - A 10 to 50 uA load step at 70 C dips near 4.7% because a 60 kHz loop cannot lift the gate before the dip peaks, so an unfiltered comparator with a trip near 4% resets the logic on an allowed step.
      - the logic is reset on allowed load steps
      - A fast path that lifts the follower's gate during a dip without raising the small-signal bandwidth, and a load_step bench that fails when ``rst_n`` falls.
-     - load_step bench; open, the dip is 41 to 43 mV and no fast path is built
+     - load_step bench; open, the dip is 37 to 42 mV against the 3.2% trip and no fast path is built
    * - 12
      - The logic ripple was budgeted at half its value. Clocked logic takes its 3.9 pC a cycle at one clock edge, which is 13 mV peak to peak on 300 pF and takes the switching sum to 2.28%.
      - breaks function
