@@ -1,5 +1,4 @@
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -16,9 +15,6 @@ LOGIC = 10e-6
 
 # the supply's instances in the trim deck and in tag_supply
 INSTANCES = {"xreference": "xreference", "xladder": "xladder", "xregulator": "xregulator", "xcap": "xout"}
-HELD = {"vout"}
-SKIPPED = {"vrect", "ib_por"}
-NODE = re.compile(r"v\(([\w.\[\]#]+)\)")
 
 
 def settled_nodes(rail, code, temperature):
@@ -27,25 +23,16 @@ def settled_nodes(rail, code, temperature):
     The whole chain's own operating point does not converge with the reset comparator's hysteresis and
     the logic in it, so the supply's nodes are held at this solution while the rest is solved.
     """
-    settle = "tran 0.2u 200u 199u\nset filetype=ascii\nwrite settled.raw"
-    body = trimming.supply_body(rail, code, temperature, SINK + LOGIC, control=settle)
-    spice.run(body, "settled")
     cards = []
-    for vector, value in spice.final_values(spice.environment()[2] / "settled.raw").items():
-        match = NODE.fullmatch(vector)
-        if not match or "#" in match[1] or match[1].startswith("n.") or match[1] in SKIPPED or re.fullmatch(r"trim\d", match[1]):
-            continue
-        name = match[1]
+    for name, value in trimming.settled_state(rail, code, temperature, SINK + LOGIC, "settled").items():
         instance, _, inner = name.partition(".")
-        if name in HELD:
+        if name == "vout":
             node = name
         elif inner:
             node = f"xdut.{INSTANCES[instance]}.{inner}"
         else:
             node = f"xdut.{name}"
         cards.append(f".ic v({node})={value:.9g}")
-    if not any(card.startswith(".ic v(vout)=") for card in cards):
-        raise spice.SimulationError("the supply's settled state holds no output voltage")
     return "\n".join(cards)
 
 

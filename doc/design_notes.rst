@@ -45,6 +45,9 @@ Operating point in the wrong state
 Loop break
    A 1e6 H loop break did not converge in the operating point. The stability bench breaks the loop with 1 Gohm and 1 F instead.
 
+Rejection read from a wrong operating point
+   With the series ladder the rejection bench read 33 dB at fast_hot and 2.1 V, from an operating point that source stepping had found, and extra ``.nodeset`` values moved the fault to slow_cold (-47 dB). The bench now settles the supply in a transient first and gives every node's last value as a ``.nodeset`` to the operating point of the AC run, which reads 59.2 to 65.6 dB at the three corners.
+
 Reset
 -----
 

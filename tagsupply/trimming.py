@@ -21,6 +21,9 @@ meas tran vout_dc find v(vout) at=200u
 print vout_early vout_dc"""
 SETTLED_V = 0.2e-3
 
+NODE_VECTOR = re.compile(r"v\(([\w.\[\]#]+)\)")
+HELD_NODE = re.compile(r"vrect|trim\d")
+
 
 def bit_parameters():
     return "\n".join(f".param bit{bit}={{floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)})}}" for bit in range(BITS))
@@ -58,6 +61,24 @@ xcap vout 0 out_cap
 {analysis}
 .endc
 """
+
+
+def settled_state(rail_v, code, temp_c, load_a, name, **runs):
+    """Every node voltage of the supply side at the end of its settling transient on the held rail, by name.
+
+    Internal nodes of the kit's device models and the held nodes (rail, trim pins) are left out.
+    """
+    control = f"tran 0.2u 200u 199u\nset filetype=ascii\nwrite {name}.raw"
+    spice.run(supply_body(rail_v, code, temp_c, load_a, control=control), name, **runs)
+    folder = Path(runs.get("folder") or (spice.environment() or (None, None, Path(".")))[2])
+    state = {}
+    for vector, value in spice.final_values(folder / f"{name}.raw").items():
+        match = NODE_VECTOR.fullmatch(vector)
+        if match and "#" not in match[1] and not match[1].startswith("n.") and not HELD_NODE.fullmatch(match[1]):
+            state[match[1]] = value
+    if "vout" not in state:
+        raise spice.SimulationError(f"{name}: the settled state holds no output voltage")
+    return state
 
 
 def held_output(rail_v, code, temp_c, name, **runs):

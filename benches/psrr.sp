@@ -1,27 +1,0 @@
-* rejection from the unregulated rail to the output
-.param code=32 iload=20u
-.param bit5={floor(code/32)} bit4={floor(code/16)-2*floor(code/32)} bit3={floor(code/8)-2*floor(code/16)}
-.param bit2={floor(code/4)-2*floor(code/8)} bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
-
-vrect vrect 0 {vdd} ac 1
-iload vout 0 {iload}
-xreference vout vref ib_ota vout ok 0 reference
-xladder vout fb fb_uv fb_ov trim5 trim4 trim3 trim2 trim1 trim0 0 trim_ladder
-xregulator vrect vref fb ib_ota ok vout 0 regulator
-xcap vout 0 out_cap
-etrim5 trim5 0 vout 0 {bit5}
-etrim4 trim4 0 vout 0 {bit4}
-etrim3 trim3 0 vout 0 {bit3}
-etrim2 trim2 0 vout 0 {bit2}
-etrim1 trim1 0 vout 0 {bit1}
-etrim0 trim0 0 vout 0 {bit0}
-
-.nodeset v(vout)=0.85 v(vref)=0.4 v(ok)=0.85 v(xregulator.gate)=1.7 v(xregulator.hold)={vdd} v(xregulator.release)=0
-
-.control
-ac dec 10 1 10meg
-let rejection_db = -db(v(vout))
-meas ac psrr_dc_db find rejection_db at=10
-meas ac psrr_1mhz_db find rejection_db at=1meg
-.endc
-.end
