@@ -195,7 +195,7 @@ l=14u
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 240 410 0 0 {name=l15 sig_type=std_logic lab=top}
-T {0.29 pF across the string above fb adds a zero near 200 kHz to the loop, 54 deg at fast_hot and 10 uA where 49 deg without} 260 450 0 0 0.2 0.2 {}
+T {0.29 pF across the string above fb adds a zero near 200 kHz to the loop, 54 deg at fast_hot and 10 uA, 49 deg without} 260 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 560 0 0 {name=ROV
 model=rhigh
 w=0.5u

@@ -65,4 +65,4 @@ The script refuses a reading with a missing, repeated or unknown field, a value 
 Results
 -------
 
-The results of the sign-off run, all from schematics, are tabled in the README with the run that made them, and the rows not met yet are listed with their reasons in ``signoff/pending``. The whole chain meets 2% at typical at -4 and 7 dBm (0.43% worst) with the logic drawing its charge on the rising clock edge, and the output ripple is 5.7 to 6.8 mV peak to peak at the three corners. The chain misses 2% at fast hot (2.54%) because the reference rises about 2% from 27 to 70 C there.
+The results of the sign-off run, all from schematics, are tabled in the README with the run that made them, and the rows not met yet are listed with their reasons in ``signoff/pending``. The whole chain meets 2% at typical at -4 and 7 dBm (0.45% worst) with the logic drawing its charge on the rising clock edge, and the output ripple is 5.7 to 6.8 mV peak to peak at the three corners. The chain misses 2% at fast hot (2.52%) because the reference rises about 2% from 27 to 70 C there.

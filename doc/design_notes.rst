@@ -91,7 +91,7 @@ Ladder centre against the first cut's reference
    With 125 units below ``fb`` the fast_hot die read 0.7564 V at code 32 and needed more than code 63 gives, so the load-step bench could not trim it, and the slow_cold die trimmed to code 2. With 122 units the slow_cold die trims to code 1 and the fast_hot die to code 63. The ladder spans the same 27% either way, and the first cut's reference spreads over nearly all of it.
 
 Phase margin with the series ladder
-   The series ladder took the fast_hot margin at 10 uA from 50.6 to 49.3 degrees. A 0.29 pF MIM capacitor from the top of the string to ``fb`` adds a zero near 200 kHz, which gives 54.0 degrees there and 62.6 to 81.1 degrees elsewhere.
+   The series ladder took the fast_hot margin at 10 uA from 50.6 to 49.3 degrees. A 0.29 pF MIM capacitor from the top of the string to ``fb`` adds a zero near 200 kHz, which gives 54.1 degrees there and 65.1 to 81.1 degrees elsewhere.
 
 Held-rail operating point in the dead state
    With the series ladder the held-rail operating point at 2.727 V, code 32 and 20 uA fell into a second solution in which the reference is off and the ideal sink pulls the output to -0.08 V. Gmin and source stepping both failed and the transient start ended there. Other rails and codes converged. The held-rail decks now hold the supply's main nodes near their regulated levels in the transient's initial solution and let it settle for 200 us, and the output is read twice 50 us apart and must agree within 0.2 mV. A start with uic instead stopped with "timestep too small" on two of 16 tt mismatch samples. The chain takes its supply state from the last point of the same transient.

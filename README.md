@@ -12,26 +12,27 @@ rf ─► multiplier (3 × pump_stage) ─► vrect ─┬─► regulator (OTA,
 
 ## Results
 
-The figures below come from one `signoff run signoff/tagsupply.toml` of commit 5a92611, on the schematics with estimated wire loads (no extracted layout yet), at the corners of the locked limits: tt (2.5 V, 27 C), slow_cold (ss, 2.1 V, -20 C) and fast_hot (ff, 3.2 V, 70 C). Every figure is a schematic figure. Rows not met are listed with their reasons in `signoff/pending`, which CI prints.
+The figures below come from one whole `.ci/run` of commit 02c1bb7 in a fresh clone, whose `signoff run signoff/tagsupply.toml` ran on the schematics with estimated wire loads (no extracted layout yet), at the corners of the locked limits: tt (2.5 V, 27 C), slow_cold (ss, 2.1 V, -20 C) and fast_hot (ff, 3.2 V, 70 C). Every figure is a schematic figure. Rows not met are listed with their reasons in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
-| function_tt, output error, whole chain at -4 and 7 dBm | at most 2% | 0.43% | | | met |
-| function, the same at every corner | at most 2% | 0.43% | 0.47% | 2.54% | open |
-| vout_trimmed, 8 mismatch samples, -20 and 70 C | at most 2% | 0.77% | 139% (8 of 16 runs trimmed) | 2.58% (8 of 16 runs trimmed) | open |
-| untrimmed_spread | within 12% | -4.4 to 4.4% | 8.5 to 11.1%, and about +17% on samples out of reach | -10.7 to -6.5%, and about -15% on samples out of reach | open |
+| function_tt, output error, whole chain at -4 and 7 dBm | at most 2% | 0.45% | | | met |
+| function, the same at every corner | at most 2% | 0.45% | 0.64% | 2.52% | open |
+| vout_trimmed, 8 mismatch samples, -20 and 70 C | at most 2% | 0.97% | 0.60% (8 of 16 runs trimmed) | 2.28% (10 of 16 runs trimmed) | open |
+| untrimmed_spread, output at code 32 before trim | within 12% | -2.4 to 6.3% | 10.6 to 19.5% | -13.4 to -5.0% | open |
 | vrect_7dbm, highest rail at 7 dBm | at most 3.2 V | 2.84 V | 2.98 V | 2.73 V | met on the schematic; the core is not drawn yet |
 | limiter_leak at 2.1 V | at most 1 uA | | | 0.68 uA | met |
 | limiter_clamp (own row), rail at 1 mA | at most 3.2 V | 2.95 V | 3.08 V | 2.87 V | met |
-| load_step dip, 10 to 50 uA | at most 80 mV | 41.3 mV | 38.1 mV | 43.3 mV | met |
-| phase_margin at 10 and 50 uA | at least 50 deg | 61.3 deg | 68.7 deg | 50.6 deg | met |
-| startup settling | at most 100 us | 70.6 us | 121.9 us | 78.0 us | open |
-| quiescent | at most 4 uA | 1.37 uA | | | met, without the reset parts |
-| psrr_dc (stretch), rail 2.1 and 3.2 V | at least 46 dB | 62.1 dB | 59.8 dB | 59.8 dB | met |
-| psrr_1mhz (stretch) | at least 20 dB | 46.5 dB | 45.7 dB | 47.0 dB | met |
+| load_step dip, 10 to 50 uA | at most 80 mV | 40.6 mV | 36.9 mV | 42.3 mV | met |
+| phase_margin at 10 and 50 uA | at least 50 deg | 65.1 deg | 72.8 deg | 54.1 deg | met |
+| startup settling | at most 100 us | 70.5 us | 123.5 us | 77.2 us | open |
+| reset_guard, slow ramp with 4 mismatch samples | at most 5% | no figure | | | open |
+| quiescent | at most 4 uA | 1.40 uA | | | met, without the reset parts |
+| psrr_dc (stretch), rail 2.1 and 3.2 V | at least 46 dB | 61.8 dB | 59.2 dB | 60.0 dB | met |
+| psrr_1mhz (stretch) | at least 20 dB | 46.5 dB | 45.6 dB | 47.0 dB | met |
 | logic_bench | 0 failures | 0 | | | met |
 
-The reset ramp bench (row reset_guard) stops in every run: ngspice collapses the time step when the reset comparator's hysteresis loop switches. The model rows and the logic flow rows have no bench yet. The whole run took 44 minutes on 8 cores, 223 CPU minutes, most of it in the reset ramp at a 5 ns step and in the six chain runs.
+The chain's output ripple is 5.7 to 6.8 mV peak to peak at the three corners, and `rst_n` is released at the end of every chain run. The reset ramp bench (row reset_guard) stops in every run: ngspice stops with "timestep too small" when the reset flip-flops switch, which `doc/design_notes.rst` traces to the kit's flip-flop cells at a 20 ns maximum step. The model rows and the logic flow rows have no bench yet. The whole `.ci/run` took 8.2 minutes on 8 cores. The benches took 61 CPU minutes: 35 in the six chain runs (7.7 minutes the longest), 14 in the 48 regulation runs, 6 in the four ramp runs and 4 in the core runs.
 
 ## Ports
 
