@@ -93,6 +93,7 @@ def final_values(path):
         raise SimulationError(f"{path}: the last point is not finite")
     return dict(zip(names, values))
 
+
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue

@@ -63,6 +63,11 @@ xcap vout 0 out_cap
 """
 
 
+def run_folder(runs):
+    """The folder that spice.run writes into for these arguments."""
+    return Path(runs.get("folder") or (spice.environment() or (None, None, Path(".")))[2])
+
+
 def settled_state(rail_v, code, temp_c, load_a, name, **runs):
     """Every node voltage of the supply side at the end of its settling transient on the held rail, by name.
 
@@ -70,9 +75,8 @@ def settled_state(rail_v, code, temp_c, load_a, name, **runs):
     """
     control = f"tran 0.2u 200u 199u\nset filetype=ascii\nwrite {name}.raw"
     spice.run(supply_body(rail_v, code, temp_c, load_a, control=control), name, **runs)
-    folder = Path(runs.get("folder") or (spice.environment() or (None, None, Path(".")))[2])
     state = {}
-    for vector, value in spice.final_values(folder / f"{name}.raw").items():
+    for vector, value in spice.final_values(run_folder(runs) / f"{name}.raw").items():
         match = NODE_VECTOR.fullmatch(vector)
         if match and "#" not in match[1] and not match[1].startswith("n.") and not HELD_NODE.fullmatch(match[1]):
             state[match[1]] = value
@@ -109,8 +113,7 @@ def trim_die(name, **runs):
     """
     rail_v = core.settled_rail(TRIM_DBM, LOAD_A, f"{name}_rail", **runs)
     untrimmed_v = held_output(rail_v, AT_CODE, TRIM_TEMPERATURE_C, f"{name}_untrimmed", **runs)
-    folder = runs.get("folder") or (spice.environment() or (None, None, Path(".")))[2]
-    code = production_code(untrimmed_v, AT_CODE, folder)
+    code = production_code(untrimmed_v, AT_CODE, run_folder(runs))
     trimmed_v = held_output(rail_v, code, TRIM_TEMPERATURE_C, f"{name}_trimmed", **runs)
     return {
         "code": code,
