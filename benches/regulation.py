@@ -14,6 +14,9 @@ def main():
     try:
         die = trimming.trim_die("regulation")
         outputs = [trimming.held_output(rail_v, die["code"], temp_c, f"held_{rail_v:g}v") for rail_v in RAIL_ENDS_V]
+    except trimming.TrimRefused as refused:
+        print(f"untrimmed_pct = {refused.untrimmed_pct:.4f}")
+        sys.exit(f"regulation: the die is out of the ladder's reach, so no trimmed figure: {refused}")
     except (spice.SimulationError, core.DeliveryError) as error:
         sys.exit(f"regulation: {error}")
 

@@ -48,7 +48,7 @@ def window():
     return start, start + AVERAGED_CYCLES / FREQUENCY
 
 
-def held_deck(pin_dbm, levels):
+def held_deck(pin_dbm, levels, temp_c=None):
     start, stop = window()
     runs = []
     for index, level in enumerate(levels):
@@ -58,8 +58,10 @@ tran {STEP:.4g} {stop:.6g}
 meas tran held{index} avg i(vrail) from={start:.6g} to={stop:.6g}
 print held{index}""")
     controls = "\n\n".join(runs)
+    temperature = "" if temp_c is None else f".temp {temp_c:g}"
     return f"""{carrier(pin_dbm)}
 xcore rf vrect 0 core
+{temperature}
 .param rail={levels[0]:.6g}
 vrail vrect 0 {{rail}}
 {initial("rail")}
@@ -71,12 +73,12 @@ save i(vrail)
 """
 
 
-def rail_currents(pin_dbm, levels, name, **runs):
+def rail_currents(pin_dbm, levels, name, temp_c=None, **runs):
     """Average current that the core delivers into a rail held at each level in turn, from one deck.
 
     runs passes folder, header and netlist to spice.run outside a signoff bench.
     """
-    found = spice.run(f"{spice.includes('spice/multiplier.spice', 'spice/core.spice')}\n{held_deck(pin_dbm, levels)}", name, **runs)
+    found = spice.run(f"{spice.includes('spice/multiplier.spice', 'spice/core.spice')}\n{held_deck(pin_dbm, levels, temp_c)}", name, **runs)
     try:
         return [found[f"held{index}"] for index in range(len(levels))]
     except KeyError as missing:
@@ -111,7 +113,7 @@ def bracket(levels, currents, load_a):
     return None
 
 
-def settled_rail(pin_dbm, load_a, name, **runs):
+def settled_rail(pin_dbm, load_a, name, temp_c=None, **runs):
     """Rail level at which the core delivers load_a at pin_dbm, from nine held-rail runs in three decks.
 
     Five levels span the window, then twice two more split the interval that brackets the load into
@@ -119,7 +121,7 @@ def settled_rail(pin_dbm, load_a, name, **runs):
     -4 dBm, slow_cold, the result lay within 1 mV of a free-running 1 us run (schematic).
     """
     levels = list(COARSE_LEVELS)
-    currents = rail_currents(pin_dbm, levels, f"{name}_coarse", **runs)
+    currents = rail_currents(pin_dbm, levels, f"{name}_coarse", temp_c, **runs)
     for split in range(SPLITS):
         found = bracket(levels, currents, load_a)
         if found is None:
@@ -130,5 +132,5 @@ def settled_rail(pin_dbm, load_a, name, **runs):
         low, high = found
         split_levels = [low + (high - low) * (index + 1) / (SPLIT_POINTS + 1) for index in range(SPLIT_POINTS)]
         levels += split_levels
-        currents += rail_currents(pin_dbm, split_levels, f"{name}_split{split}", **runs)
+        currents += rail_currents(pin_dbm, split_levels, f"{name}_split{split}", temp_c, **runs)
     return crossing(levels, currents, load_a)

@@ -94,6 +94,14 @@ def held_output(rail_v, code, temp_c, name, **runs):
     return found["vout_dc"]
 
 
+class TrimRefused(spice.SimulationError):
+    """The trim script gave no code for the die, whose untrimmed error is kept for the report."""
+
+    def __init__(self, message, untrimmed_pct):
+        super().__init__(message)
+        self.untrimmed_pct = untrimmed_pct
+
+
 def production_code(vout_v, at_code, folder):
     """Code picked by the production trim script from one measurement file."""
     reading = Path(folder) / "trim_reading.txt"
@@ -111,13 +119,17 @@ def trim_die(name, **runs):
 
     Returns the code, the rail, the untrimmed error in % and the trimmed output in volts.
     """
-    rail_v = core.settled_rail(TRIM_DBM, LOAD_A, f"{name}_rail", **runs)
+    rail_v = core.settled_rail(TRIM_DBM, LOAD_A, f"{name}_rail", temp_c=TRIM_TEMPERATURE_C, **runs)
     untrimmed_v = held_output(rail_v, AT_CODE, TRIM_TEMPERATURE_C, f"{name}_untrimmed", **runs)
-    code = production_code(untrimmed_v, AT_CODE, run_folder(runs))
+    untrimmed_pct = 100 * (untrimmed_v - TARGET_V) / TARGET_V
+    try:
+        code = production_code(untrimmed_v, AT_CODE, run_folder(runs))
+    except spice.SimulationError as error:
+        raise TrimRefused(str(error), untrimmed_pct) from None
     trimmed_v = held_output(rail_v, code, TRIM_TEMPERATURE_C, f"{name}_trimmed", **runs)
     return {
         "code": code,
         "rail_v": rail_v,
-        "untrimmed_pct": 100 * (untrimmed_v - TARGET_V) / TARGET_V,
+        "untrimmed_pct": untrimmed_pct,
         "trimmed_v": trimmed_v,
     }

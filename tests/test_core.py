@@ -63,11 +63,16 @@ def test_held_deck_runs_and_prints_each_level():
     assert "print held2" in deck and "held3" not in deck
 
 
+def test_held_deck_sets_the_trim_temperature_only_when_asked():
+    assert ".temp 27\n" in core.held_deck(0, [2.5], temp_c=27)
+    assert ".temp" not in core.held_deck(0, [2.5])
+
+
 def characteristic(curve):
     """A stand-in for the held-rail runs, with the number of levels asked for kept."""
     asked = []
 
-    def rail_currents(pin_dbm, levels, name, **runs):
+    def rail_currents(pin_dbm, levels, name, temp_c=None, **runs):
         asked.extend(levels)
         return [curve(level) for level in levels]
 

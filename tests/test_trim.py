@@ -10,7 +10,7 @@ CASES = Path(__file__).parent / "cases" / "trim"
 ROOT = Path(__file__).parent.parent
 
 
-# answers by hand: vout(code) = measured * (231 + code) / (231 + at_code), nearest to 0.85 V
+# known answers from vout(code) = measured * (231 + code) / (231 + at_code), nearest to 0.85 V
 @pytest.mark.parametrize("measured_v, at_code, expected", [
     (0.8412, 32, 35),  # 0.85080 at 35, 0.84760 at 34
     (0.8100, 32, 45),  # low reading: 0.85004 at 45, 0.84696 at 44
@@ -102,3 +102,17 @@ def test_command_fails_on_garbled_reading(name):
 def test_pick_code_refuses_bad_arguments(measured_v, at_code):
     with pytest.raises(trim.ReadingError):
         trim.pick_code(measured_v, at_code)
+
+
+def test_refused_die_keeps_its_untrimmed_error(monkeypatch):
+    from tagsupply import core, spice, trimming
+
+    def refuse(vout_v, at_code, folder):
+        raise spice.SimulationError("no code reaches 0.85 V")
+
+    monkeypatch.setattr(core, "settled_rail", lambda *args, **keywords: 2.5)
+    monkeypatch.setattr(trimming, "held_output", lambda *args, **keywords: 0.85 * 1.15)
+    monkeypatch.setattr(trimming, "production_code", refuse)
+    with pytest.raises(trimming.TrimRefused) as refused:
+        trimming.trim_die("refused")
+    assert refused.value.untrimmed_pct == pytest.approx(15.0)
