@@ -1,4 +1,5 @@
 * quiescent current of reference, ladder and regulator from a settled transient
+.include ../spice/regulator.spice
 .param code=32
 .param bit5={floor(code/32)} bit4={floor(code/16)-2*floor(code/32)} bit3={floor(code/8)-2*floor(code/16)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
@@ -20,7 +21,7 @@ etrim0 trim0 0 vout 0 {bit0}
 * the reset comparator's bias stands in as its own sink from vout until the comparator is drawn
 vpor vout ib_por 0
 
-.nodeset v(vout)=0.85 v(vref)=0.4 v(ok)=0.85 v(xregulator.gate)=1.7 v(xregulator.hold)={vdd} v(xregulator.release)=0
+.nodeset v(vout)=0.85 v(vref)=0.4 v(ok)=0.85 v(xregulator.gate)=1.7 v(xregulator.xota.hold)={vdd} v(xregulator.xota.release)=0
 
 .control
 save vrect#branch vsink#branch vout

@@ -1,4 +1,5 @@
 * start-up from zero on a rail step
+.include ../spice/regulator.spice
 .param code=32
 .param bit5={floor(code/32)} bit4={floor(code/16)-2*floor(code/32)} bit3={floor(code/8)-2*floor(code/16)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
@@ -19,20 +20,21 @@ etrim1 trim1 0 vout 0 {bit1}
 etrim0 trim0 0 vout 0 {bit0}
 
 .control
-save vout vrect ok xregulator.okb
+save vout vrect ok xregulator.xota.okb
 tran 0.1u 300u uic
 meas tran final_v avg v(vout) from=280u to=300u
 let outside = abs(v(vout) - final_v) - 0.02*final_v
 meas tran last_out_s when outside=0 cross=last
 meas tran vout_peak_v max v(vout)
-meas tran okb_peak_v max v(xregulator.okb)
+meas tran okb_peak_v max v(xregulator.xota.okb)
 meas tran ok_rise_s when v(ok)=0.5 rise=1
+meas tran peak_before_ok_v max v(vout) from=0 to=$&ok_rise_s
 let settle_us = 1e6*(last_out_s - 1u)
 let ok_us = 1e6*(ok_rise_s - 1u)
 let lv_max_v = vout_peak_v
 if okb_peak_v > vout_peak_v
   let lv_max_v = okb_peak_v
 end
-print settle_us ok_us lv_max_v
+print settle_us ok_us peak_before_ok_v lv_max_v
 .endc
 .end

@@ -1,3 +1,5 @@
+from tagsupply import spice
+
 TARGET_V = 0.85
 BITS = 6
 CLOCK_HZ = 2.56e6
@@ -22,7 +24,8 @@ def supply(code):
     and any bench parts follow these.
     """
     trims = " ".join(f"trim{bit}" for bit in reversed(range(BITS)))
-    return f"""xreference vout vref ib_ota ib_por ok 0 reference
+    return f"""{spice.includes("spice/regulator.spice")}
+xreference vout vref ib_ota ib_por ok 0 reference
 xladder vout fb fb_uv fb_ov {trims} 0 trim_ladder
 xregulator vrect vref fb ib_ota ok vout 0 regulator
 xcap vout 0 out_cap

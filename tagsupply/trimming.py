@@ -39,7 +39,8 @@ def supply_body(rail_v, code, temp_c, load_a=LOAD_A, control=None):
     trims = " ".join(f"trim{bit}" for bit in reversed(range(BITS)))
     drivers = "\n".join(f"etrim{bit} trim{bit} 0 vout 0 {{bit{bit}}}" for bit in range(BITS))
     analysis = control or SETTLE
-    return f""".param rail={rail_v:.6g} code={code:d} load={load_a:.6g}
+    return f"""{spice.includes("spice/regulator.spice")}
+.param rail={rail_v:.6g} code={code:d} load={load_a:.6g}
 .temp {temp_c:g}
 {bit_parameters()}
 vrect vrect 0 {{rail}}
@@ -54,8 +55,8 @@ xcap vout 0 out_cap
 * below ground, and Newton finds it from some rails and codes. The transient's initial solution holds
 * these levels instead, and the supply settles from there.
 .ic v(vout)=0.85 v(vref)=0.4 v(ok)=0.85 v(fb)=0.4 v(xreference.vn)=0.2 v(xreference.vp)=0.42
-.ic v(ib_ota)={{rail-0.75}} v(xregulator.pmirror)={{rail-0.6}} v(xregulator.gate)=1.6
-.ic v(xregulator.hold)={{rail}} v(xregulator.release)=0
+.ic v(ib_ota)={{rail-0.75}} v(xregulator.xota.pmirror)={{rail-0.6}} v(xregulator.gate)=1.6
+.ic v(xregulator.xota.hold)={{rail}} v(xregulator.xota.release)=0
 
 .control
 {analysis}
