@@ -262,18 +262,28 @@ C=20f
 spiceprefix=X}
 N 960 -250 960 -210 {lab=gate}
 C {devices/lab_pin.sym} 960 -150 0 0 {name=l10 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -340 0 0 {name=MPPRE
+C {sg13g2_pr/rhigh.sym} 1120 -365 0 0 {name=RPRE
+model=rhigh
 w=0.5u
-l=8u
+l=128u
+m=1
+b=0
+body=vss
+spiceprefix=X}
+T {700 kohm sets the pre-bias near 2.5 ua and halves its change over the rail range} 1140 -395 0 0 0.2 0.2 {}
+N 1120 -400 1120 -395 {lab=vrect}
+N 1120 -335 1120 -330 {lab=pre}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -300 0 0 {name=MPPRE
+w=2u
+l=2u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-T {pre-bias, 2 to 3 ua} 1140 -350 0 0 0.2 0.2 {}
-N 1120 -400 1120 -370 {lab=vrect}
-N 1120 -370 1120 -340 {lab=vrect}
-N 1120 -310 1120 -250 {lab=gate}
-C {devices/lab_pin.sym} 1080 -340 0 0 {name=l11 sig_type=std_logic lab=hold}
+T {pre-bias switch} 1140 -310 0 0 0.2 0.2 {}
+N 1120 -330 1120 -300 {lab=pre}
+N 1120 -270 1120 -250 {lab=gate}
+C {devices/lab_pin.sym} 1080 -300 0 0 {name=l11 sig_type=std_logic lab=hold}
 N 1120 -250 1120 -180 {lab=gate}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -150 0 0 {name=MPCLAMP
 w=2u
@@ -302,13 +312,13 @@ C {devices/lab_pin.sym} 1120 0 2 0 {name=l14 sig_type=std_logic lab=vss}
 N 1120 30 1120 60 {lab=diode}
 N 1120 60 1120 90 {lab=diode}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 120 0 0 {name=MNDIODE
-w=2u
+w=4u
 l=2u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-T {one diode sets the output before ok} 1140 160 0 0 0.2 0.2 {}
+T {one diode sets the output before ok: high enough for the reference and the shifter, under about 1 v} 1140 160 0 0 0.2 0.2 {}
 N 1080 120 1060 120 {lab=diode}
 N 1060 120 1060 60 {lab=diode}
 N 1060 60 1120 60 {lab=diode}
@@ -346,18 +356,18 @@ N 1320 200 1460 200 {lab=okb}
 N 1460 200 1460 250 {lab=okb}
 N 1460 250 1480 250 {lab=okb}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 250 0 0 {name=MNSHIFT0
-w=5u
-l=0.5u
+w=20u
+l=1u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-T {wide, wins at 0.85 v of gate drive} 1540 300 0 0 0.2 0.2 {}
+T {wide against weak loads: flips with ok near 0.65 v when slow and cold} 1540 300 0 0 0.2 0.2 {}
 N 1520 280 1520 400 {lab=vss}
 N 1520 250 1520 280 {lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 250 0 0 {name=MNSHIFT1
-w=5u
-l=0.5u
+w=20u
+l=1u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -368,12 +378,12 @@ N 1720 280 1720 400 {lab=vss}
 N 1720 250 1720 280 {lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -340 0 0 {name=MPSHIFT0
 w=0.3u
-l=5u
+l=40u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-T {narrow cross-coupled pair} 1540 -440 0 0 0.2 0.2 {}
+T {weak cross-coupled pair} 1540 -440 0 0 0.2 0.2 {}
 N 1520 -400 1520 -370 {lab=vrect}
 N 1520 -370 1520 -340 {lab=vrect}
 N 1520 -310 1520 -280 {lab=hold}
@@ -381,7 +391,7 @@ N 1520 -280 1520 0 {lab=hold}
 N 1520 0 1520 220 {lab=hold}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -340 0 0 {name=MPSHIFT1
 w=0.3u
-l=5u
+l=40u
 ng=1
 m=1
 model=sg13_hv_pmos
