@@ -21,7 +21,11 @@ etrim0 trim0 0 vout 0 {bit0}
 * the reset comparator's bias stands in as its own sink from vout until the comparator is drawn
 vpor vout ib_por 0
 
-.nodeset v(vout)=0.85 v(vref)=0.4 v(ok)=0.85 v(xregulator.gate)=1.7 v(xregulator.xota.hold)={vdd} v(xregulator.xota.release)=0
+* The operating point has a second solution with the reference off, so the transient's initial
+* solution holds these levels instead, and the supply settles from there.
+.ic v(vout)=0.85 v(vref)=0.4 v(ok)=0.85 v(fb)=0.4 v(xreference.vn)=0.2 v(xreference.vp)=0.42
+.ic v(ib_ota)={vdd-0.75} v(xregulator.xota.pmirror)={vdd-0.6} v(xregulator.gate)=1.6
+.ic v(xregulator.xota.hold)={vdd} v(xregulator.xota.release)=0
 
 .control
 save vrect#branch vsink#branch vout

@@ -42,8 +42,7 @@ vprobe probe 0 0 ac 1
 .nodeset v(xreference.w3)={settled(0.797, 0.689, 0.600)} v(xreference.w4)={settled(0.709, 0.605, 0.511)}
 .nodeset v(xota.left)={settled(0.645, 0.569, 0.498)} v(xota.right)={settled(0.645, 0.569, 0.498)}
 .nodeset v(xota.down)={settled(0.273, 0.246, 0.245)} v(xota.turn)={settled(0.287, 0.266, 0.273)}
-.nodeset v(xota.pmirror)={settled(1.411, 1.919, 2.718)} v(xota.hold)={settled(2.100, 2.500, 3.200)}
-.nodeset v(xota.release)={settled(-0.000, 0.000, 0.000)} v(xota.okb)={settled(0.000, 0.000, 0.000)}
+.nodeset v(xota.pmirror)={settled(1.411, 1.919, 2.718)} v(xota.hold)={vdd} v(xota.release)=0 v(xota.okb)=0
 .nodeset v(xota.replica)={settled(0.089, 0.032, 0.104)} v(xota.diode)={settled(0.049, 0.029, 0.089)}
 .nodeset v(xfollower.mirror)={settled(1.312, 1.808, 2.603)} v(xfollower.held)={settled(1.312, 1.808, 2.603)}
 .nodeset v(xfollower.sense)={settled(1.734, 2.326, 3.097)} v(xfollower.cascode)={settled(1.897, 2.337, 3.103)}
