@@ -98,7 +98,7 @@ ng=13
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-T {13 fingers against the detector's ten: the trip of the push, about 10 mV of dip} 520 -270 0 0 0.2 0.2 {}
+T {13 fingers against the detector's ten: the trip of the push, about 10 mv of dip} 520 -270 0 0 0.2 0.2 {}
 N 500 -300 500 -270 {lab=vrect}
 N 500 -270 500 -240 {lab=vrect}
 N 500 -210 500 -150 {lab=cascode}

@@ -253,7 +253,7 @@ w=103u
 l=103u
 m=1
 spiceprefix=X}
-T {16 pf dominant pole: 50 degrees from 0 to 50 ua} 860 -130 0 0 0.2 0.2 {}
+T {16 pf dominant pole, for 50 degrees from 0 to 50 ua with a start part of 5 to 10 na} 860 -130 0 0 0.2 0.2 {}
 N 900 -250 900 -210 {lab=gate}
 C {devices/lab_pin.sym} 900 -150 0 0 {name=l9 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 960 -180 0 0 {name=CW_gate
