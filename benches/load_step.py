@@ -6,29 +6,35 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tagsupply import core, spice, trimming
 
-# the supply settles from its start levels for 150 us before the step, at steps of up to 0.1 us
+# the supply settles from its start levels for 150 us before the step, at steps of up to 0.1 us, and
+# the load falls back 50 us after the step, once the dip and the held sense current have settled
 STEP_CONTROL = """save vout
-tran 10n 200u 140u 0.1u
+tran 10n 250u 140u 0.1u
 meas tran before_v avg v(vout) from=145u to=150u
 meas tran lowest_v min v(vout) from=150u to=200u
+meas tran loaded_v avg v(vout) from=195u to=200u
+meas tran highest_v max v(vout) from=200u to=250u
 let dip_mv = 1000*(before_v - lowest_v)
-print dip_mv"""
+let overshoot_mv = 1000*(highest_v - loaded_v)
+print dip_mv overshoot_mv"""
 
 
 def main():
     temp_c = float(os.environ["SIGNOFF_TEMP"])
     try:
         die = trimming.trim_die("load_step")
-        load = "pulse(10u 50u 150u 10n 10n 1 2)"
+        load = "pulse(10u 50u 150u 10n 10n 49.99u 1)"
         body = trimming.supply_body(die["rail_v"], die["code"], temp_c, control=STEP_CONTROL)
         body = body.replace("iload vout 0 {load}", f"iload vout 0 {load}")
         found = spice.run(body, "step")
     except (spice.SimulationError, core.DeliveryError) as error:
         sys.exit(f"load_step: {error}")
-    if "dip_mv" not in found:
-        sys.exit("load_step: no dip printed")
+    missing = [name for name in ("dip_mv", "overshoot_mv") if name not in found]
+    if missing:
+        sys.exit(f"load_step: no {' or '.join(missing)} printed")
     print(f"trim_code = {die['code']}")
     print(f"dip_mv = {found['dip_mv']:.3f}")
+    print(f"overshoot_mv = {found['overshoot_mv']:.3f}")
 
 
 if __name__ == "__main__":

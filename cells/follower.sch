@@ -7,9 +7,10 @@ E {}
 T {replica and tail mirror} -160 -420 0 0 0.3 0.3 {}
 T {dip detector and push} 360 -420 0 0 0.3 0.3 {}
 T {follower} 940 -420 0 0 0.3 0.3 {}
+T {release detector and sink} 1200 -420 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -200 -300 0 0 {name=p0 lab=vrect}
 C {devices/iopin.sym} -200 260 0 0 {name=p1 lab=gate}
-C {devices/iopin.sym} 1120 140 0 0 {name=p2 lab=vout}
+C {devices/iopin.sym} 2260 140 0 0 {name=p2 lab=vout}
 C {devices/iopin.sym} 180 -140 0 0 {name=p3 lab=tail}
 C {devices/iopin.sym} -200 360 0 0 {name=p4 lab=vss}
 N -200 -300 1020 -300 {lab=vrect}
@@ -182,3 +183,229 @@ N 660 -300 660 -270 {lab=vrect}
 N 660 -270 660 -240 {lab=vrect}
 C {devices/lab_pin.sym} 620 -240 0 0 {name=l13 sig_type=std_logic lab=vss}
 N 660 -210 660 -40 {lab=sense}
+N 1020 -300 1280 -300 {lab=vrect}
+N 1280 -300 1460 -300 {lab=vrect}
+N 1460 -300 1560 -300 {lab=vrect}
+N 1560 -300 1760 -300 {lab=vrect}
+N 1000 260 1200 260 {lab=gate}
+N 1200 260 1500 260 {lab=gate}
+N 1120 140 1280 140 {lab=vout}
+N 1280 140 1560 140 {lab=vout}
+N 1560 140 2040 140 {lab=vout}
+N 2040 140 2260 140 {lab=vout}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 -240 0 0 {name=MPREF
+w=8u
+l=2u
+ng=4
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+T {four fingers carry the reference stack's current} 1040 -365 0 0 0.2 0.2 {}
+N 1280 -300 1280 -270 {lab=vrect}
+N 1280 -270 1280 -240 {lab=vrect}
+N 1240 -240 1220 -240 {lab=reference}
+N 1220 -240 1220 -190 {lab=reference}
+N 1220 -190 1280 -190 {lab=reference}
+N 1280 -210 1280 -190 {lab=reference}
+N 1280 -190 1280 -90 {lab=reference}
+N 1280 -190 1310 -190 {lab=reference}
+N 1310 -190 1380 -190 {lab=reference}
+C {devices/lab_wire.sym} 1340 -190 0 0 {name=l30 sig_type=std_logic lab=reference}
+C {sg13g2_pr/cap_cpara.sym} 1310 -160 0 0 {name=CW_reference
+model=cparasitic
+C=5f
+spiceprefix=X}
+C {devices/lab_pin.sym} 1310 -130 0 0 {name=l31 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 -60 0 0 {name=MREFTOP
+w=80u
+l=0.5u
+ng=8
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1280 -60 2 0 {name=l32 sig_type=std_logic lab=vss}
+N 1280 -30 1280 10 {lab=reference_stack}
+C {devices/lab_wire.sym} 1280 -10 0 0 {name=l51 sig_type=std_logic lab=reference_stack}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 40 0 0 {name=MREF
+w=80u
+l=0.5u
+ng=8
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1280 40 2 0 {name=l33 sig_type=std_logic lab=vss}
+T {eight follower fingers, stacked twice as the} 1050 90 0 0 0.2 0.2 {}
+T {release stack is, so that the two keep their} 1050 105 0 0 0.2 0.2 {}
+T {ratio from a 2.1 to a 3.2 V rail} 1050 120 0 0 0.2 0.2 {}
+N 1280 70 1280 140 {lab=vout}
+N 1200 260 1200 40 {lab=gate}
+N 1200 40 1240 40 {lab=gate}
+N 1200 40 1200 -60 {lab=gate}
+N 1200 -60 1240 -60 {lab=gate}
+C {sg13g2_pr/rhigh.sym} 1380 -160 0 0 {name=RSHORT
+model=rhigh
+w=0.5u
+l=700u
+m=1
+b=0
+body=vss
+spiceprefix=X}
+T {1.9 mohm and 1.35 pf hold the current for about 2.6 us,} 1300 -55 0 0 0.2 0.2 {}
+T {long enough for the ota to lower the gate after a release} 1300 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1460 -240 0 0 {name=CSHORT
+model=cap_cmim
+w=30u
+l=30u
+m=1
+spiceprefix=X}
+T {to vrect, so that it powers up with the sink held off} 1300 -340 0 0 0.2 0.2 {}
+N 1460 -300 1460 -270 {lab=vrect}
+N 1380 -130 1380 -100 {lab=held_short}
+N 1380 -100 1460 -100 {lab=held_short}
+N 1460 -210 1460 -100 {lab=held_short}
+N 1460 -100 1500 -100 {lab=held_short}
+N 1500 -100 1500 -240 {lab=held_short}
+N 1500 -240 1520 -240 {lab=held_short}
+C {devices/lab_wire.sym} 1420 -100 0 0 {name=l34 sig_type=std_logic lab=held_short}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1540 -240 0 0 {name=MPRELEASE
+w=10u
+l=2u
+ng=5
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+T {five fingers against four: 1.25 of the held current, against 1.0 for the} 1580 -285 0 0 0.2 0.2 {}
+T {release stack and 0.5 for the pull-down, so that the drive conducts at rest} 1580 -270 0 0 0.2 0.2 {}
+T {and the sink trips about 6 mv into a release} 1580 -255 0 0 0.2 0.2 {}
+N 1560 -300 1560 -270 {lab=vrect}
+N 1560 -270 1560 -240 {lab=vrect}
+N 1560 -210 1560 -150 {lab=release}
+N 1560 -150 1560 -90 {lab=release}
+N 1560 -150 1620 -150 {lab=release}
+N 1620 -150 1900 -150 {lab=release}
+C {devices/lab_wire.sym} 1680 -150 0 0 {name=l35 sig_type=std_logic lab=release}
+C {sg13g2_pr/cap_cpara.sym} 1620 -120 0 0 {name=CW_release
+model=cparasitic
+C=5f
+spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -90 0 0 {name=l36 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1540 -60 0 0 {name=MSTACKTOP
+w=80u
+l=0.5u
+ng=8
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1560 -60 2 0 {name=l37 sig_type=std_logic lab=vss}
+N 1560 -30 1560 10 {lab=stack}
+C {devices/lab_wire.sym} 1560 -10 0 0 {name=l52 sig_type=std_logic lab=stack}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1540 40 0 0 {name=MSTACK
+w=80u
+l=0.5u
+ng=8
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1560 40 2 0 {name=l38 sig_type=std_logic lab=vss}
+T {eight follower fingers, stacked twice: the upper one} 1580 -10 0 0 0.2 0.2 {}
+T {holds the lower one's drain, so the trip stays put} 1580 5 0 0 0.2 0.2 {}
+N 1560 70 1560 140 {lab=vout}
+N 1500 260 1500 40 {lab=gate}
+N 1500 40 1520 40 {lab=gate}
+N 1500 40 1500 -60 {lab=gate}
+N 1500 -60 1520 -60 {lab=gate}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1880 -120 0 0 {name=MPDRIVE
+w=1u
+l=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+T {passes the excess of the held current into the pull-down,} 1920 -130 0 0 0.2 0.2 {}
+T {so that a release needs no swing of release} 1920 -115 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1860 -120 0 0 {name=l39 sig_type=std_logic lab=vout}
+N 1900 -150 1900 -120 {lab=release}
+N 1900 -90 1900 10 {lab=sinkgate}
+N 1900 10 1900 220 {lab=sinkgate}
+N 1840 10 1900 10 {lab=sinkgate}
+N 1860 220 1900 220 {lab=sinkgate}
+N 1900 220 1980 220 {lab=sinkgate}
+N 1980 220 2000 220 {lab=sinkgate}
+N 1980 220 1980 250 {lab=sinkgate}
+N 1980 250 1980 260 {lab=sinkgate}
+N 1920 250 1980 250 {lab=sinkgate}
+N 1920 250 1920 290 {lab=sinkgate}
+N 1920 290 1940 290 {lab=sinkgate}
+N 1860 220 1860 260 {lab=sinkgate}
+C {devices/lab_wire.sym} 1900 60 0 0 {name=l40 sig_type=std_logic lab=sinkgate}
+C {sg13g2_pr/cap_cpara.sym} 1840 40 0 0 {name=CW_sinkgate
+model=cparasitic
+C=5f
+spiceprefix=X}
+C {devices/lab_pin.sym} 1840 70 0 0 {name=l41 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1740 -240 0 0 {name=MPBLEED
+w=4u
+l=2u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -240 0 0 {name=l42 sig_type=std_logic lab=reference}
+N 1760 -300 1760 -270 {lab=vrect}
+N 1760 -270 1760 -240 {lab=vrect}
+N 1760 -210 1760 240 {lab=bleed}
+N 1700 240 1760 240 {lab=bleed}
+N 1760 240 1760 260 {lab=bleed}
+N 1760 240 1800 240 {lab=bleed}
+N 1700 240 1700 290 {lab=bleed}
+N 1700 290 1720 290 {lab=bleed}
+N 1800 240 1800 290 {lab=bleed}
+N 1800 290 1820 290 {lab=bleed}
+C {devices/lab_wire.sym} 1760 100 0 0 {name=l53 sig_type=std_logic lab=bleed}
+T {two fingers: half the reference current} 1620 400 0 0 0.2 0.2 {}
+T {for the pull-down, so that the sink stays} 1620 415 0 0 0.2 0.2 {}
+T {off at rest at any load} 1620 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1740 290 0 0 {name=MNBLEED
+w=4u
+l=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1760 290 2 0 {name=l43 sig_type=std_logic lab=vss}
+N 1760 320 1760 350 {lab=vss}
+C {devices/lab_pin.sym} 1760 350 0 0 {name=l44 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1840 290 0 0 {name=MNPULL
+w=4u
+l=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+T {16 um2 each for matching} 1740 370 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1860 290 2 0 {name=l45 sig_type=std_logic lab=vss}
+N 1860 320 1860 350 {lab=vss}
+C {devices/lab_pin.sym} 1860 350 0 0 {name=l46 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1960 290 0 0 {name=MDIODE
+w=0.5u
+l=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+T {1:160 with the sink} 2000 330 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1980 290 2 0 {name=l47 sig_type=std_logic lab=vss}
+N 1980 320 1980 350 {lab=vss}
+C {devices/lab_pin.sym} 1980 350 0 0 {name=l48 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2020 220 0 0 {name=MSINK
+w=10u
+l=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+T {off at rest; 0.25 ua of excess sinks about 40 ua} 2060 230 0 0 0.2 0.2 {}
+N 2040 190 2040 140 {lab=vout}
+N 2040 250 2040 280 {lab=vss}
+C {devices/lab_pin.sym} 2040 280 0 0 {name=l49 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2040 220 2 0 {name=l50 sig_type=std_logic lab=vss}
