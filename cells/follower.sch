@@ -200,7 +200,7 @@ ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-T {four fingers carry the reference stack's current} 1040 -365 0 0 0.2 0.2 {}
+T {four fingers carry the reference stack's current} 1040 -335 0 0 0.2 0.2 {}
 N 1280 -300 1280 -270 {lab=vrect}
 N 1280 -270 1280 -240 {lab=vrect}
 N 1240 -240 1220 -240 {lab=reference}
@@ -234,9 +234,9 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 40 2 0 {name=l33 sig_type=std_logic lab=vss}
-T {eight follower fingers, stacked twice as the} 1050 90 0 0 0.2 0.2 {}
-T {release stack is, so that the two keep their} 1050 105 0 0 0.2 0.2 {}
-T {ratio from a 2.1 to a 3.2 V rail} 1050 120 0 0 0.2 0.2 {}
+T {eight follower fingers, stacked twice as the} 1210 160 0 0 0.2 0.2 {}
+T {release stack is, so that the two keep their} 1210 175 0 0 0.2 0.2 {}
+T {ratio from a 2.1 to a 3.2 V rail} 1210 190 0 0 0.2 0.2 {}
 N 1280 70 1280 140 {lab=vout}
 N 1200 260 1200 40 {lab=gate}
 N 1200 40 1240 40 {lab=gate}
@@ -250,15 +250,15 @@ m=1
 b=0
 body=vss
 spiceprefix=X}
-T {1.9 mohm and 1.35 pf hold the current for about 2.6 us,} 1300 -55 0 0 0.2 0.2 {}
-T {long enough for the ota to lower the gate after a release} 1300 -40 0 0 0.2 0.2 {}
+T {1.9 mohm and 1.35 pf hold the current for about 2.6 us,} 1300 -395 0 0 0.2 0.2 {}
+T {long enough for the ota to lower the gate after a release} 1300 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1460 -240 0 0 {name=CSHORT
 model=cap_cmim
 w=30u
 l=30u
 m=1
 spiceprefix=X}
-T {to vrect, so that it powers up with the sink held off} 1300 -340 0 0 0.2 0.2 {}
+T {to vrect, so that it powers up with the sink held off} 1300 -345 0 0 0.2 0.2 {}
 N 1460 -300 1460 -270 {lab=vrect}
 N 1380 -130 1380 -100 {lab=held_short}
 N 1380 -100 1460 -100 {lab=held_short}
@@ -274,9 +274,9 @@ ng=5
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-T {five fingers against four: 1.25 of the held current, against 1.0 for the} 1580 -285 0 0 0.2 0.2 {}
-T {release stack and 0.5 for the pull-down, so that the drive conducts at rest} 1580 -270 0 0 0.2 0.2 {}
-T {and the sink trips about 6 mv into a release} 1580 -255 0 0 0.2 0.2 {}
+T {five fingers against four: 1.25 of the held current, against 1.0 for the} 1600 -355 0 0 0.2 0.2 {}
+T {release stack and 0.5 for the pull-down, so that the drive conducts at rest} 1600 -340 0 0 0.2 0.2 {}
+T {and the sink starts about 10 mv into a release (load_step, schematic)} 1600 -325 0 0 0.2 0.2 {}
 N 1560 -300 1560 -270 {lab=vrect}
 N 1560 -270 1560 -240 {lab=vrect}
 N 1560 -210 1560 -150 {lab=release}
@@ -307,8 +307,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 40 2 0 {name=l38 sig_type=std_logic lab=vss}
-T {eight follower fingers, stacked twice: the upper one} 1580 -10 0 0 0.2 0.2 {}
-T {holds the lower one's drain, so the trip stays put} 1580 5 0 0 0.2 0.2 {}
+T {eight follower fingers,} 1580 -20 0 0 0.2 0.2 {}
+T {stacked twice: the upper} 1580 -5 0 0 0.2 0.2 {}
+T {one holds the lower one's} 1580 10 0 0 0.2 0.2 {}
+T {drain, so the trip stays put} 1580 25 0 0 0.2 0.2 {}
 N 1560 70 1560 140 {lab=vout}
 N 1500 260 1500 40 {lab=gate}
 N 1500 40 1520 40 {lab=gate}
@@ -362,9 +364,9 @@ N 1700 290 1720 290 {lab=bleed}
 N 1800 240 1800 290 {lab=bleed}
 N 1800 290 1820 290 {lab=bleed}
 C {devices/lab_wire.sym} 1760 100 0 0 {name=l53 sig_type=std_logic lab=bleed}
-T {two fingers: half the reference current} 1620 400 0 0 0.2 0.2 {}
-T {for the pull-down, so that the sink stays} 1620 415 0 0 0.2 0.2 {}
-T {off at rest at any load} 1620 430 0 0 0.2 0.2 {}
+T {two fingers: half the reference current} 1780 -250 0 0 0.2 0.2 {}
+T {for the pull-down, so that the sink stays} 1780 -235 0 0 0.2 0.2 {}
+T {off at rest at any load} 1780 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1740 290 0 0 {name=MNBLEED
 w=4u
 l=4u
