@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tagsupply import core, spice, trimming
 
 # the supply settles from its start levels for 150 us before the step, at steps of up to 0.1 us, and
-# the load falls back 50 us after the step, once the dip and the held sense current have settled
+# the load falls back 50 us after the step, once the output has settled from the dip
 STEP_CONTROL = """save vout
 tran 10n 250u 140u 0.1u
 meas tran before_v avg v(vout) from=145u to=150u
