@@ -250,12 +250,12 @@ m=1
 b=0
 body=vss
 spiceprefix=X}
-T {1.9 mohm and 1.35 pf hold the current for about 2.6 us,} 1300 -395 0 0 0.2 0.2 {}
-T {long enough for the ota to lower the gate after a release} 1300 -380 0 0 0.2 0.2 {}
+T {1.9 mohm and 3.75 pf hold the current for about 7 us, long enough} 1400 -410 0 0 0.2 0.2 {}
+T {for the ota to lower the gate after a release, down to an idle load} 1400 -395 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1460 -240 0 0 {name=CSHORT
 model=cap_cmim
-w=30u
-l=30u
+w=50u
+l=50u
 m=1
 spiceprefix=X}
 T {to vrect, so that it powers up with the sink held off} 1300 -345 0 0 0.2 0.2 {}
