@@ -1,6 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PDK ?= ihp-sg13g2
+PYTHON_EXE ?= python3
 export PDK
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
@@ -11,9 +12,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .DELETE_ON_ERROR:
 
-.PHONY: all schematics netlists logic test signoff chain clean
+.PHONY: all schematics netlists logic layout extracted picture test signoff chain clean
 
-all: schematics netlists logic
+all: schematics netlists logic layout extracted
 
 # the schematics that scripts write are written again, so a stale one shows in git diff
 schematics:
@@ -27,6 +28,30 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist -N $*.spice $<
 	@test -s $@
+
+# the drawn core's schematic: its leaves with their subcircuit lines restored, and the levels above them
+build/netlist/core.spice: build/netlist/pump_stage.spice build/netlist/limiter.spice build/netlist/rail_cap.spice spice/multiplier.spice spice/core.spice
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(filter build/%,$^) > $@
+	grep -hv '^\*' spice/multiplier.spice spice/core.spice >> $@
+
+layout: build/layout/core.gds build/netlist/core.spice
+
+build/layout/core.gds: layout/core.tcl layout/rhigh_layers.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl > build/layout/magic.log
+	@test -s $@ || (tail build/layout/magic.log; exit 1)
+	$(PYTHON_EXE) layout/rhigh_layers.py $@
+
+# the core as the benches simulate it: Magic's extraction through signoff, parallel fingers merged
+extracted: build/layout/core_extracted.spice
+
+build/layout/core_extracted.spice: build/layout/core.gds build/netlist/core.spice tools/merge_fingers.py
+	signoff extract -D merged= signoff/core.toml core
+	python3 tools/merge_fingers.py build/extracted/core.spice $@
+
+# the committed picture of the core's layout, redrawn after a layout change
+picture: build/layout/core.gds
+	$(PYTHON_EXE) layout/picture.py $< doc/core_layout.png
 
 logic: build/netlist/por_sync.spice
 

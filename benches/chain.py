@@ -39,7 +39,7 @@ def settled_nodes(rail, code, temperature):
 def deck(pin_dbm, rail, code, held):
     stop = CYCLES * CLOCK_PERIOD
     settled = SETTLING_CYCLES * CLOCK_PERIOD
-    return f"""{spice.includes("spice/multiplier.spice", "spice/core.spice", "spice/tag_supply.spice", "benches/logic_load.spice")}
+    return f"""{spice.includes("spice/tag_supply.spice", "benches/logic_load.spice")}
 
 * carrier
 {core.carrier(pin_dbm)}

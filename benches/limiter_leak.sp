@@ -1,5 +1,6 @@
 * limiter leakage at the low end of the rail window
-xlimiter vrect 0 limiter
+* the drawn core with no carrier, so the pump diodes' reverse leakage counts with the limiter's
+xcore 0 vrect 0 core
 vrail vrect 0 {vdd}
 
 .control

@@ -1,4 +1,3 @@
-* needs spice/multiplier.spice included ahead of this file
 .subckt core rf vrect vss
 xmultiplier rf vrect vss multiplier
 xlimiter vrect vss limiter

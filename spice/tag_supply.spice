@@ -1,5 +1,4 @@
 * tag supply macro
-* multiplier.spice and core.spice must be included ahead of this file
 
 .subckt tag_supply rf vss vrect vout rst_n clk trim5 trim4 trim3 trim2 trim1 trim0
 

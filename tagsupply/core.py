@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 from tagsupply import spice
 
@@ -34,13 +35,25 @@ rcarrier carrier_emf carrier_source {SOURCE_OHMS:g}
 xmatch carrier_source rf lmatch"""
 
 
-def initial(rail, path="xcore"):
+def flat(netlist=None):
+    """Whether the core in the netlist is one flat extracted subcircuit, whose inner nets read xmultiplier_n1."""
+    if netlist is None:
+        given = spice.environment()
+        if given is None:
+            return False
+        netlist = given[1]
+    return "xmultiplier_n1" in Path(netlist).read_text().lower()
+
+
+def initial(rail, path="xcore", netlist=None):
     """.ic cards that start the multiplier's stage outputs and pump nodes near their settled levels.
 
-    rail is a number or the name of a deck parameter.
+    rail is a number or the name of a deck parameter; the node names follow the core in the netlist,
+    by default the one that signoff gives the bench.
     """
-    nodes = {"xmultiplier.n1": 2, "xmultiplier.n2": 4, "xmultiplier.x1.mid": 1, "xmultiplier.x2.mid": 3, "xmultiplier.x3.mid": 5}
-    return ".ic " + " ".join(f"v({path}.{node})={{{rail}*{sixths}/6}}" for node, sixths in nodes.items())
+    nodes = {"n1": 2, "n2": 4, "x1.mid": 1, "x2.mid": 3, "x3.mid": 5}
+    joiner = "_" if flat(netlist) else "."
+    return ".ic " + " ".join(f"v({path}.xmultiplier{joiner}{node.replace('.', joiner)})={{{rail}*{sixths}/6}}" for node, sixths in nodes.items())
 
 
 def window():
@@ -48,24 +61,28 @@ def window():
     return start, start + AVERAGED_CYCLES / FREQUENCY
 
 
-def held_deck(pin_dbm, levels):
+def held_deck(pin_dbm, levels, probes=(), netlist=None):
+    """Held-rail runs at each level; each probe's lowest value over a run is printed as low{level}_{probe}."""
     start, stop = window()
     runs = []
     for index, level in enumerate(levels):
+        lows = "".join(f"\nmeas tran low{index}_{number} min v({probe})" for number, probe in enumerate(probes))
+        printed = "".join(f" low{index}_{number}" for number in range(len(probes)))
         runs.append(f"""alterparam rail={level:.6g}
 reset
 tran {STEP:.4g} {stop:.6g}
-meas tran held{index} avg i(vrail) from={start:.6g} to={stop:.6g}
-print held{index}""")
+meas tran held{index} avg i(vrail) from={start:.6g} to={stop:.6g}{lows}
+print held{index}{printed}""")
     controls = "\n\n".join(runs)
+    saved = " ".join(["i(vrail)"] + [f"v({probe})" for probe in probes])
     return f"""{carrier(pin_dbm)}
 xcore rf vrect 0 core
 .param rail={levels[0]:.6g}
 vrail vrect 0 {{rail}}
-{initial("rail")}
+{initial("rail", netlist=netlist)}
 
 .control
-save i(vrail)
+save {saved}
 {controls}
 .endc
 """
@@ -76,11 +93,20 @@ def rail_currents(pin_dbm, levels, name, **runs):
 
     runs passes folder, header and netlist to spice.run outside a signoff bench.
     """
-    found = spice.run(f"{spice.includes('spice/multiplier.spice', 'spice/core.spice')}\n{held_deck(pin_dbm, levels)}", name, **runs)
+    found = spice.run(held_deck(pin_dbm, levels, netlist=runs.get("netlist")), name, **runs)
     try:
         return [found[f"held{index}"] for index in range(len(levels))]
     except KeyError as missing:
         raise spice.SimulationError(f"{name}: no average current for level {missing}") from None
+
+
+def held_lows(pin_dbm, rail_v, probes, name, **runs):
+    """Lowest value of each probe over one held-rail run at rail_v, settling included, by probe."""
+    found = spice.run(held_deck(pin_dbm, [rail_v], probes, runs.get("netlist")), name, **runs)
+    try:
+        return {probe: found[f"low0_{number}"] for number, probe in enumerate(probes)}
+    except KeyError as missing:
+        raise spice.SimulationError(f"{name}: no lowest value for {missing}") from None
 
 
 def held_rail_current(pin_dbm, rail_v, name, **runs):

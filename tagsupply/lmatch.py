@@ -63,14 +63,13 @@ cshunt rf 0 {capacitance:.5g}
 """
 
 
-def admittance_deck(drive, rail_v):
+def admittance_deck(drive, rail_v, netlist=None):
     start, stop = core.window()
-    return f"""{spice.includes("spice/multiplier.spice", "spice/core.spice")}
-{drive}
+    return f"""{drive}
 vsense rf core_rf 0
 xcore core_rf vrect 0 core
 vrail vrect 0 {rail_v:.6g}
-{core.initial(rail_v)}
+{core.initial(rail_v, netlist=netlist)}
 
 .control
 save v(rf) i(vsense)
@@ -90,7 +89,7 @@ print fundamental_vcos fundamental_vsin fundamental_icos fundamental_isin
 
 
 def core_admittance(drive, rail_v, name, header, netlist, folder):
-    found = spice.run(admittance_deck(drive, rail_v), name, folder=folder, header=header, netlist=netlist)
+    found = spice.run(admittance_deck(drive, rail_v, netlist), name, folder=folder, header=header, netlist=netlist)
     voltage = phasor(found["fundamental_vcos"], found["fundamental_vsin"])
     current = phasor(found["fundamental_icos"], found["fundamental_isin"])
     return current / voltage

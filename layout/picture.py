@@ -1,0 +1,20 @@
+import os
+import sys
+
+import klayout.lay as lay
+
+PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+WIDTH, HEIGHT = 800, 840
+
+
+def main(gds, png):
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(PROPERTIES)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, WIDTH, HEIGHT)
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:])
