@@ -1,6 +1,3 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
-# writes build/layout/core.gds
-
 proc um {value} { return [format %.3fum $value] }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -199,6 +196,8 @@ set shuntgate [lindex $s 2]
 
 # the bottom gate pads, strapped as the top ones are
 rect metal2 [lindex $shuntgate 0] [expr {20 - 5.5}] [lindex $shuntgate 2] [expr {20 - 5.2}]
+
+# shunt gate strap on metal3
 rect metal3 [lindex $shuntgate 0] [expr {[lindex $shuntgate 1] - 0.05}] [lindex $shuntgate 2] [expr {[lindex $shuntgate 3] + 0.05}]
 for {set x [expr {[lindex $shuntgate 0] + 1}]} {$x < [lindex $shuntgate 2] - 1} {set x [expr {$x + 4}]} {
     rect via2 [expr {$x - 0.15}] [expr {[lindex $shuntgate 1] + 0.1}] [expr {$x + 0.15}] [expr {[lindex $shuntgate 3] - 0.1}]
@@ -228,7 +227,7 @@ stack 297.2 35 3 4
 stack 297.2 22.5 3 4
 rect metal4 296.8 22 297.6 35.5
 
-# gate node: lower drain, shunt gate (reached past the drain strap's end), resistor top, kick plate
+# gate node: lower drain, shunt gate (reached past the drain strap's end), resistor, kick plate
 rect metal2 [lindex $shuntgate 2] [lindex $shuntgate 1] 327 [lindex $shuntgate 3]
 rect metal3 [lindex $shuntgate 2] [expr {[lindex $shuntgate 1] - 0.05}] 327 [expr {[lindex $shuntgate 3] + 0.05}]
 rect via2 325.2 [expr {[lindex $shuntgate 1] + 0.1}] 326.8 [expr {[lindex $shuntgate 3] - 0.1}]

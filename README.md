@@ -53,16 +53,17 @@ The chain's output ripple is 5.7 to 6.8 mV peak to peak at the three corners, an
 | `cells/` | leaf cells as xschem schematics, one block a file |
 | `spice/` | `multiplier`, `core` and `tag_supply`, which only instantiate leaves |
 | `rtl/` | `por_sync` in SystemVerilog |
-| `tools/` | synthesis script and the Verilog-to-SPICE writer for `por_sync` |
+| `layout/` | the Magic script that draws `core`, the mending of its rhigh layers and the script of its picture in `doc/` |
+| `tools/` | synthesis script, the Verilog-to-SPICE writer for `por_sync`, the merging of extracted fingers |
 | `tagsupply/` | Python: production trim, L-match design, core characteristic, die trim, ngspice runner |
 | `benches/` | ngspice decks and command benches, one for each bench of the sign-off configuration |
-| `signoff/` | the sign-off configuration, the locked limits and the list of open items |
+| `signoff/` | the sign-off configurations (`tagsupply`, and `core` for the drawn core), the locked limits and the list of open items |
 | `tests/` | pytest tests; inputs written here are in `tests/cases/` |
 | `doc/` | datasheet, design notes and the design review |
 
 ## Tools
 
-The project needs IHP SG13G2 0.3.0 under `PDK_ROOT`, xschem, ngspice 45 with the kit's OSDI models, Yosys, Icarus Verilog, Python 3 and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the open list in `signoff/pending`.
+The project needs IHP SG13G2 0.3.0 under `PDK_ROOT`, xschem, Magic, KLayout's Python module, ngspice 45 with the kit's OSDI models, Yosys, Icarus Verilog, Python 3 and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the open list in `signoff/pending`.
 
 ## Use
 
