@@ -9,6 +9,7 @@ from tagsupply import core, spice, wells
 MINIMUM_LOAD = 10e-6
 LOADED = 24e-6
 INITIALISED_RUN = 0.5e-6
+WINDOW_FLOOR = 2.1
 
 # At 7 dBm the rail meets the clamp within 3 us of carrier-on at every corner.
 FROM_ZERO_RUN = 3.0e-6
@@ -54,6 +55,15 @@ def free_rail(pin_dbm, stop, probes, name, rail_v=None):
         raise spice.SimulationError(f"{name}: no lowest value for {missing}") from None
 
 
+def settled(pin_dbm, name):
+    """The rail at which the core delivers the loaded current, or None where it cannot at any rail tried."""
+    try:
+        return core.settled_rail(pin_dbm, LOADED, name)
+    except core.DeliveryError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return None
+
+
 def main():
     pin_dbm = float(os.environ["SIGNOFF_PIN_DBM"])
     nodes = body_probes()
@@ -62,11 +72,12 @@ def main():
     # the initialised run starts where the run from zero ended
     from_zero, zero_lows = free_rail(pin_dbm, FROM_ZERO_RUN, probes, "from_zero")
     initialised, initialised_lows = free_rail(pin_dbm, INITIALISED_RUN, probes, "initialised", from_zero["free_rail_end"])
-    low_power = core.settled_rail(-4, LOADED, "m4dbm")
-    mid_power = core.settled_rail(0, LOADED, "0dbm")
+    rails = {-4: settled(-4, "m4dbm"), 0: settled(0, "0dbm")}
 
-    # wells over the settled -4 and 0 dBm rails, where the pump swings least and most below the rail
-    runs = [zero_lows, initialised_lows, core.held_lows(-4, low_power, probes, "m4dbm_wells"), core.held_lows(0, mid_power, probes, "0dbm_wells")]
+    # wells over the settled -4 and 0 dBm rails, or over the window's floor where the core cannot hold the load
+    runs = [zero_lows, initialised_lows]
+    for power, rail in rails.items():
+        runs.append(core.held_lows(power, WINDOW_FLOOR if rail is None else rail, probes, f"{'m4' if power < 0 else '0'}dbm_wells"))
     lows = {probe: min(run[probe] for run in runs) for probe in probes}
     if "0" in nodes:
         lows["0"] = 0.0
@@ -74,8 +85,10 @@ def main():
     print(f"vrect_from_zero_max_v = {from_zero['free_rail_max']:.4f}")
     print(f"vrect_from_zero_end_v = {from_zero['free_rail_end']:.4f}")
     print(f"vrect_initialised_max_v = {initialised['free_rail_max']:.4f}")
-    print(f"vrect_m4dbm_v = {low_power:.4f}")
-    print(f"vrect_0dbm_v = {mid_power:.4f}")
+    for power, name in ((-4, "m4dbm"), (0, "0dbm")):
+        print(f"delivers_{name} = {int(rails[power] is not None)}")
+        if rails[power] is not None:
+            print(f"vrect_{name}_v = {rails[power]:.4f}")
     print(f"vrect_max_v = {max(initialised['free_rail_max'], from_zero['free_rail_max']):.4f}")
     for node in sorted(lows):
         print(f"{wells.figure_name(node)} = {lows[node]:.4f}")
