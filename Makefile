@@ -46,7 +46,7 @@ build/layout/core.gds: layout/core.tcl layout/rhigh_layers.py
 extracted: build/layout/core_extracted.spice
 
 build/layout/core_extracted.spice: build/layout/core.gds build/netlist/core.spice tools/merge_fingers.py
-	signoff extract -D merged= signoff/core.toml core
+	signoff extract -D merged= --out build/extract signoff/core.toml core
 	python3 tools/merge_fingers.py build/extracted/core.spice $@
 
 # the committed picture of the core's layout, redrawn after a layout change
