@@ -163,12 +163,12 @@ N 0 230 0 290 {lab=b5}
 C {sg13g2_pr/rhigh.sym} 0 320 0 0 {name=RTOP
 model=rhigh
 w=0.5u
-l=694.33u
+l=646.67u
 m=1
 b=0
 body=vss
 spiceprefix=X}
-T {102 units: 231 fixed units over 122 below fb reach both the slow_cold and the fast_hot die} 30 300 0 0 0.2 0.2 {}
+T {95 units: 231 fixed units over 129 below fb put 0.85 V near code 32 for the self-cascode reference near 0.416 V} 30 300 0 0 0.2 0.2 {}
 N 0 350 0 380 {lab=fb_uv}
 N 0 380 0 410 {lab=fb_uv}
 N 0 380 120 380 {lab=fb_uv}
@@ -181,7 +181,7 @@ m=1
 b=0
 body=vss
 spiceprefix=X}
-T {4 units over 122: fb_uv 3.3% above fb, reset 3.2% low at every code} 30 420 0 0 0.2 0.2 {}
+T {4 units over 129: fb_uv 3.1% above fb, reset 3.0% low at every code} 30 420 0 0 0.2 0.2 {}
 N 0 470 0 500 {lab=fb}
 N 0 500 0 530 {lab=fb}
 N 0 500 120 500 {lab=fb}
@@ -204,7 +204,7 @@ m=1
 b=0
 body=vss
 spiceprefix=X}
-T {4 units over 118: reset 3.4% high} 30 540 0 0 0.2 0.2 {}
+T {4 units over 125: fb_ov 3.1% below fb, reset 3.2% high} 30 540 0 0 0.2 0.2 {}
 N 0 590 0 620 {lab=fb_ov}
 N 0 620 0 650 {lab=fb_ov}
 N 0 620 120 620 {lab=fb_ov}
@@ -212,12 +212,12 @@ N 120 620 360 620 {lab=fb_ov}
 C {sg13g2_pr/rhigh.sym} 0 680 0 0 {name=RBOTTOM
 model=rhigh
 w=0.5u
-l=803.265u
+l=850.92u
 m=1
 b=0
 body=vss
 spiceprefix=X}
-T {118 units} 30 660 0 0 0.2 0.2 {}
+T {125 units} 30 660 0 0 0.2 0.2 {}
 N 0 710 0 760 {lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 120 410 0 0 {name=CW_fb_uv
 model=cparasitic

@@ -1,6 +1,6 @@
 CODES = 64
 BASE = 231
-BELOW_FB = 122
+BELOW_FB = 129
 
 
 def ratio(code):

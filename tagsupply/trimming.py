@@ -53,7 +53,8 @@ xcap vout 0 out_cap
 * The operating point has a second solution with the reference off and the sink pulling the output
 * below ground, and Newton finds it from some rails and codes. The transient's initial solution holds
 * these levels instead, and the supply settles from there.
-.ic v(vout)=0.85 v(vref)=0.4 v(ok)=0.85 v(fb)=0.4 v(xreference.vn)=0.2 v(xreference.vp)=0.42
+.ic v(vout)=0.85 v(vref)=0.416 v(ok)=0.85 v(fb)=0.416 v(xreference.p)=0.48 v(xreference.c)=0.56 v(xreference.g)=0.61
+.ic v(xreference.m)=0.1 v(xreference.start)=0 v(xreference.slow)=0.416
 .ic v(ib_ota)={{rail-0.75}} v(xregulator.pmirror)={{rail-0.6}} v(xregulator.gate)=1.6
 .ic v(xregulator.hold)={{rail}} v(xregulator.release)=0
 

@@ -1,6 +1,6 @@
 # Tag supply macro
 
-This is the supply macro of a passive 915 MHz UHF RFID tag on IHP SG13G2. It turns the antenna's carrier into a trimmed 0.85 V rail for the tag's logic, which must hold within 2% from -4 dBm to 7 dBm of input power while the logic switches on it. A three-stage Dickson multiplier on sg13_hv MOS diodes charges the unregulated rail `vrect`, and a shunt limiter with a sensing stack holds that rail below 3.2 V. A reference run from the output sets the level through a 6-bit rhigh trim ladder, and a single-stage OTA drives an sg13_hv NMOS follower from `vrect` to make `vout`. A window comparator on the same ladder and a small synchronous block release `rst_n` only while the trimmed output is within reach. In this first cut the reference is a resistor beta multiplier whose level is the gate voltage of one lv diode. The self-cascode subthreshold reference of the specification is not built yet.
+This is the supply macro of a passive 915 MHz UHF RFID tag on IHP SG13G2. It turns the antenna's carrier into a trimmed 0.85 V rail for the tag's logic, which must hold within 2% from -4 dBm to 7 dBm of input power while the logic switches on it. A three-stage Dickson multiplier on sg13_hv MOS diodes charges the unregulated rail `vrect`, and a shunt limiter with a sensing stack holds that rail below 3.2 V. A reference run from the output sets the level through a 6-bit rhigh trim ladder, and a single-stage OTA drives an sg13_hv NMOS follower from `vrect` to make `vout`. A window comparator on the same ladder and a small synchronous block release `rst_n` only while the trimmed output is within reach. The reference is a self-cascode of an lv NMOS over an sg13_hv NMOS in weak inversion, whose threshold difference stands on an hv PTAT step that cancels its remaining slope, so no resistor sets its level.
 
 ```
 rf ─► multiplier (3 × pump_stage) ─► vrect ─┬─► regulator (OTA, hv NMOS follower) ─► vout ─► tag logic
