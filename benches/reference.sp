@@ -42,7 +42,7 @@ set ota_a_s = $&ota_a
 meas tran por_a avg vpor#branch from=130u to=150u
 set por_a_s = $&por_a
 
-* line at 27 C from 0.80 to 0.90 V, and wider from 0.75 to 1.0 V
+* line at the corner's own temperature, which reset restores, from 0.80 to 0.90 V and wider from 0.75 to 1.0 V
 alterparam supply = 0.80
 reset
 tran 0.2u 150u
