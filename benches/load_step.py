@@ -18,6 +18,8 @@ let dip_mv = 1000*(before_v - lowest_v)
 let overshoot_mv = 1000*(highest_v - loaded_v)
 print dip_mv overshoot_mv"""
 
+LOAD_LINE = "iload vout 0 {load}"
+
 
 def main():
     temp_c = float(os.environ["SIGNOFF_TEMP"])
@@ -25,7 +27,9 @@ def main():
         die = trimming.trim_die("load_step")
         load = "pulse(10u 50u 150u 10n 10n 49.99u 1)"
         body = trimming.supply_body(die["rail_v"], die["code"], temp_c, control=STEP_CONTROL)
-        body = body.replace("iload vout 0 {load}", f"iload vout 0 {load}")
+        if body.count(LOAD_LINE) != 1:
+            sys.exit(f"load_step: the supply deck has no single line '{LOAD_LINE}' to turn into the step")
+        body = body.replace(LOAD_LINE, f"iload vout 0 {load}")
         found = spice.run(body, "step")
     except (spice.SimulationError, core.DeliveryError) as error:
         sys.exit(f"load_step: {error}")

@@ -18,12 +18,14 @@ etrim2 trim2 0 vout 0 {bit2}
 etrim1 trim1 0 vout 0 {bit1}
 etrim0 trim0 0 vout 0 {bit0}
 
-* the reset comparator's bias stands in as its own sink from vout until the comparator is drawn
+* The reset parts stop this transient with "timestep too small", so they are left out and the
+* reference's reset bias is sunk into vout instead.
 vpor vout ib_por 0
 
 * The operating point has a second solution with the reference off, so the transient's initial
 * solution holds these levels instead, and the supply settles from there.
-.ic v(vout)=0.85 v(vref)=0.4 v(ok)=0.85 v(fb)=0.4 v(xreference.vn)=0.2 v(xreference.vp)=0.42
+.ic v(vout)=0.85 v(vref)=0.416 v(ok)=0.85 v(fb)=0.416 v(xreference.p)=0.48 v(xreference.c)=0.56 v(xreference.g)=0.61
+.ic v(xreference.m)=0.1 v(xreference.start)=0 v(xreference.slow)=0.416
 .ic v(ib_ota)={vdd-0.75} v(xregulator.xota.pmirror)={vdd-0.6} v(xregulator.gate)=1.6
 .ic v(xregulator.xota.hold)={vdd} v(xregulator.xota.release)=0
 
