@@ -5,22 +5,17 @@ PYTHON_EXE ?= python3
 export PDK
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
-GENERATED := $(filter-out xschem,$(basename $(notdir $(wildcard tools/schematics/*.py))))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .DELETE_ON_ERROR:
 
-.PHONY: all schematics netlists logic layout extracted picture test signoff chain clean
+.PHONY: all netlists logic layout extracted picture test signoff chain clean
 
-all: schematics netlists logic layout extracted
+all: netlists logic layout extracted
 
-# the schematics that scripts write are written again, so a stale one shows in git diff
-schematics:
-	@for cell in $(GENERATED); do python3 tools/schematics/$$cell.py cells/$$cell.sch || exit 1; done
-
-netlists: schematics
+netlists:
 	@$(MAKE) --no-print-directory $(NETLISTS)
 
 # xschem exits 1 without a netlist when HOME has no .xschem, and fails when many start at once

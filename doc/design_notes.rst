@@ -1,100 +1,142 @@
 Design notes
 ============
 
-Each entry is a failure met while designing, with its cause and the fix. Figures are from schematic runs with ``signoff sim`` at the corner named.
+These notes list the hazards of this design and how the circuit or its benches avoid each. Figures are schematic figures from ``signoff sim`` at the corner named, unless a note says otherwise. Scratch runs are copies of the decks that ``signoff sim`` wrote, changed as the note says, and are not kept in the project.
 
 Core
 ----
 
-Pump diodes with the well on the source
-   The first pump stage took 250 uA from a rail held at its settled level. With the n-well of each hv PMOS diode tied to its source, the drain junction was forward-biased by the whole blocking swing. The well now sits on the cathode (gate and drain), which also gives forward body bias while the diode conducts and lowers its threshold.
+Pump nodes below ground at carrier-on
+   While the stage inputs are still low, the pump node of every stage swings about 1 V below ground, not only the first one's. A clamp diode with its well on its cathode follows it, and the wells of the first cut's hv PMOS clamps reached -1.04 V in the 7 dBm run from zero at tt. Every clamp is an hv NMOS (40/0.45 um, 8 fingers) with its body on ``vss``, which is the anode in the first stage and lies below the anode in the others. The lowest well or body voltage is then -0.12 to -0.13 V at the three corners, extracted. An hv PMOS clamp with dynamic well bias does not hold: with 0.5 um bias switches the floating well is pulled to -0.54 V through its junction capacitance faster than they restore it, and 2 or 8 um switches cost 0.3 to 0.8 V of the -4 dBm rail at slow_cold (scratch held-rail runs).
+
+Peak diode wells
+   An hv PMOS diode whose n-well sits on its source has its drain junction forward-biased by the whole blocking swing, which took 250 uA from a rail held at its settled level. The peak diode's well is on its cathode (gate and drain), which also lowers its threshold while it conducts. A well on the pump node stops the pump altogether, and the core bench then reads the wells from a run at 2.1 V so that the fault still prints its figure.
 
 Limiter leakage at fast hot
-   A sensing stack of 1 um by 3 um hv PMOS drew 8.8 uA at 2.1 V fast hot, with the typical knee at 2.19 V, and took the current that the -4 dBm rail needs. The stack devices were lengthened to 6 um, which gives 0.68 uA at 2.1 V fast hot and still clamps at 2.98 V slow cold.
+   Short sensing devices leak through the limiter at the bottom of the rail range (a 1 um by 3 um stack drew 8.8 uA at 2.1 V fast hot). The stack devices are 6 um long, which gives 0.68 uA at 2.1 V fast hot and still clamps at 2.98 V slow cold.
 
 Carrier-on overshoot at 7 dBm
-   Without a capacitor from the rail to the shunt gate, the rail overshot to 3.26 V when the carrier came on at 7 dBm slow cold. A 0.5 pF capacitor slowed the rise so much that the rail took over 5 us to reach the clamp, and 0.25 pF reaches it in about 3 us with no overshoot.
+   On the carrier-on edge at 7 dBm the rail rises faster than the sensing stack can charge the shunt's gate, and without help it overshot to 3.26 V slow cold. A 0.25 pF capacitor from the rail to the shunt gate clamps the edge within about 3 us. A larger one (0.5 pF) slows the rail's rise past 5 us.
 
 Rail at -6 dBm slow cold
-   With 20 um diodes the slow cold rail at -6 dBm and 24 uA was 1.80 V. The diodes are now 40 um wide, which gives 2.00 V, and 60 um added only 60 mV more.
+   The pump diodes are 40 um wide. With 20 um the slow cold rail at -6 dBm and 24 uA is 1.80 V, with 40 um 2.00 V, and 60 um adds only 60 mV more.
 
-Settled rail read low
-   The first settled-rail search read 21 mV low because a straight line across the limiter's bend underestimates the rail. The bracketing interval is now split twice before the rail is interpolated.
+Settled rail search
+   A straight line across the limiter's bend reads the settled rail low (21 mV in the first search). The search splits the bracketing interval twice before it interpolates. The trim point's rail is found at 27 C, since the die is trimmed there, so the held-rail deck gives its own ``.temp 27`` over the corner's temperature.
 
-Supply
+Layout
 ------
 
-Output capacitor leakage
-   The first output capacitor, 510 pF of lv MOS capacitors, leaked 2 uA through the thin gate oxide. It is now 440 pF of thick-oxide hv NMOS capacitors with 165 pF of cap_cmim stacked over them, at the cost of about 0.11 mm2 instead of the planned 30,000 um2.
+Extraction run time
+   Magic extracts every finger as a device, and the 7 dBm run from zero then took over 3.5 CPU minutes. ``tools/merge_fingers.py`` merges parallel fingers of the extracted netlist, which brings that run to 56 s.
 
-Reference start-up at -20 C
-   A single lv PMOS pull-up with its gate at ground was too strong at -20 C and kept injecting current into the reference after start-up. It is now five long devices in series, which pass a few nA.
+Wire loads in a drawn block
+   A ``cparasitic`` element in a drawn leaf counts as an ideal element in LVS. The drawn leaves carry none, and the extraction supplies their wiring (681 fF in the core).
 
-Start-up kick leakage
-   Leakage of the start-up kick NMOS at fast hot raised the reference by 2.5%. The device is now 0.15 um by 10 um.
+MIM plate size
+   Magic's ``cap_cmim`` generator limits plates to 30 um. The layout script raises its maximum width and length, within the kit's area rule for one plate (5625 um2).
 
-Reference level
-   With a 10 um long CTAT diode the zero-temperature-coefficient level sat near 0.34 V. A 0.5 um by 0.5 um lv diode and 17 PTAT resistor segments put it near 0.40 V.
+rhigh layers
+   Magic writes rhigh without the nSD and EXTBlock layers that the kit's DRC expects. ``layout/rhigh_layers.py`` copies the pSD shape onto both.
 
-OTA offset against the rail
-   The OTA's offset moved with the rail through the Early effect of short mirrors and unequal mirror drain voltages, and the DC rejection was 47 dB. The mirrors are now 4 um long, and hv cascodes gated by the output hold both mirror drains, which gives 61 dB at typical.
+DRC slips
+   Three slips were met and are drawn around in the script: the shunt's gate pads are below the Metal2 minimum area until strapped, a ring tap's Metal1 comes too close to the guard ring, and a TopMetal1 strap must keep 1.64 um from the reservoir plates. A strap left 0.5 um short after a finger count changed opened a stage output, which LVS caught; it is the planted layout fault.
 
-Operating point in the wrong state
-   The operating point failed at slow cold with a 2.1 V rail, and in the load-step transient, and landed in a wrong state. The benches now give ``.nodeset`` values for the output, the reference, ``ok``, the follower's gate and the level-shift latch.
+Reference
+---------
+
+Slope of lv devices in weak inversion
+   Wide or low-density lv NMOS in deep weak inversion change their temperature slope between the corners (-0.88, -1.00 and -0.70 mV/K for a 10/10 device at 10 nA at tt, ss and ff). Only long, narrow lv devices at 100 nA or more a square hold their slope, so the lv device of the pair runs there.
+
+PTAT step
+   An lv-over-hv self-cascode alone reaches a zero temperature coefficient only with its hv device in moderate inversion, which costs headroom and ties ``vref`` to the current. A separate hv self-cascode under the pair gives the PTAT step, and the zero-coefficient level, about 0.41 to 0.42 V, sets ``vref``.
+
+Headroom at ss and -20 C
+   The core's top node sits at ``vref`` plus the lv device's gate voltage, about 0.67 V at ss and -20 C. The lv device runs at the lowest gate voltage whose slope still holds, and the hv device uses 1/1 fingers. The line sensitivity at slow_cold (0.59 to 0.93 %/V) is still above 0.5 %/V, with the top node's PMOS source near the edge of saturation.
+
+Start-up sensing
+   A start-up that senses the hv core node, a logarithmic measure of the current, turns off early, and the core then crawls for 100 us at ff hot or sits nearly off when cold. The start-up senses ``vref`` with an lv inverter. A pull-up chain of PMOS with their bodies on ``vdd`` suffers reverse body bias and never raised the start node on a fast ramp, so one pull-up gated by ``vref`` is used. An hv 1/1 kick device overshoots ``vref`` to 0.55 V with a slow decay, and an hv 1/5 device does not.
+
+Delayed copy for ok
+   A delay made from a narrow device in deep subthreshold (in the Gohm range) lets gmin and leakage pull the slow copy of ``vref`` 9 mV low, which gave false window faults. The delay is four copies of the lv device biased like it (about 5 Mohm, tracking its current) into 1.9 pF.
+
+Long devices
+   The kit's PCell allows 10 um of channel length at most, so longer devices are series stacks. Stacks 0.15 um wide spread the current three to four times over the corners, and 1 um wide segments into a four-unit diode bring that to about 2.1 times.
+
+Other equilibria of the reference
+   A DC operating point of the reference lands on other equilibria (0.33 V, 0.19 V) with some mismatch draws. The reference bench takes its operating point from a supply ramp. ngspice's ``reset`` restores the corner's temperature, so the line figure is taken at the corner's own temperature.
+
+Regulator
+---------
+
+Idle loop
+   The follower's transconductance at the 0.4 uA that the ladder and reference draw puts the output pole near the loop's crossover, and a fixed OTA tail leaves 13 to 16 degrees with the logic idle. The OTA's tail is a 1:50 replica of the follower's current, passed on ``tail``, plus the reference's start part of 6 to 11 nA. The idle margin is 71.5 deg at tt (signoff sim stability, schematic). With 55 to 176 nA of start current the idle margin was 28 to 34 degrees.
+
+Pre-bias against the rail
+   A bare PMOS pre-bias with its gate at 0 follows the rail, and the output before ``ok`` reached 1.18 V at 3.2 V. The pre-bias runs through 700 kohm into a follower replica plus one diode, which holds the output at 0.70 to 1.04 V before ``ok`` over the rail and load (scratch runs with ``ok`` held low). A wider clamp diode lowered the output before ``ok`` to 0.70 V at slow_cold, where the level shifter could not flip at that ``ok`` and the output stuck. The shifter's NMOS are 20/1 um against 0.3/40 um loads, and it flips near 0.63 V at slow_cold.
+
+Finger width sets mirror ratios
+   The model's current for the same total W/L depends on the finger width (ten fingers gave about 1.8 times one finger). Replica and detector devices use the same 10 um fingers, and their ratios are set by finger count.
+
+Load-step dip
+   With the gate held, a step from 10 to 50 uA moves the output by U_T ln 5 (35 to 48 mV from -20 to 70 C), and the OTA lifts the 16 pF gate node no faster than its crossover allows, so any path into the gate node is too slow. The follower has a push of its own: a detector replica's current is compared on node ``sense`` with a copy held for about 10 us, and a 10/0.5 um hv PMOS from ``vrect`` to ``vout`` conducts while the replica's current jumps. A weak PMOS holds ``sense`` up when the replica carries nothing, since otherwise "push on, output high, gate at 0" is a second operating point. A small hv cascode on ``vout`` isolates the push gate from the long sense device. The ratio of sense and detector sets the trip, and the mismatch of replica and detector sets its worst case (22.0 mV at fast_hot over 8 samples, scratch).
+
+Release overshoot
+   On the release from 50 to 10 uA the follower simply turns off, and 10 uA discharges 605 pF slowly, so the output rose 29 to 37 mV. A sink of its own holds this at 10 to 14 mV: a stacked reference detector's current is held for about 7 us, a 1.25 times copy of it runs against a matching release detector, and the difference drives a 10/0.5 um hv NMOS from ``vout`` to ``vss`` through a 1:160 mirror. A pull-down that mirrors half of the live reference current keeps the sink off at rest at any load, and the held capacitor goes to ``vrect`` so that the sink powers up off. Several first attempts failed and explain the details. A voltage-mode trigger must swing 0.5 V on a weakly driven node and lagged 250 to 300 ns. Single 0.5 um detectors gain about 7% of current per 0.1 V of drain voltage, so both detectors are stacks of two. The follower's replica as the reference made the sink draw 20 to 50 uA at rest at 3.2 V. A resistor pull-down gave a fixed dead zone that the rest current outgrows at 50 uA, where the sink latched. A held time constant of 1.2 or 2.6 us let a release to an idle load overshoot 23 to 30 mV. The sink conducts for about 50 us after a release, which is the price of holding a release to an idle load.
 
 Loop break
-   A 1e6 H loop break did not converge in the operating point. The stability bench breaks the loop with 1 Gohm and 1 F instead.
+   A 1 GH loop-break inductor does not converge in the operating point. The stability bench closes the gate at DC through 1 Gohm and injects through 1 F.
 
-Rejection read from a wrong operating point
-   With the series ladder the rejection bench read 33 dB at fast_hot and 2.1 V, from an operating point that source stepping had found, and extra ``.nodeset`` values moved the fault to slow_cold (-47 dB). The bench now settles the supply in a transient first and gives every node's last value as a ``.nodeset`` to the operating point of the AC run, which reads 59.2 to 65.6 dB at the three corners.
+Ladder
+------
+
+Series trim
+   The ladder is a series trim: six binary rhigh segments at the top of the string, each shorted by an lv PMOS whose gate is its trim pin, above a fixed string that holds ``fb_uv``, ``fb`` and ``fb_ov``. The window ratios do not depend on the code, and the ladder has six switches. Selector trees over a tapped string (three trees of 252 switches) made a carrier-rate run ten times slower than the rest of the chain. A single selector where the output enters the string leaves the string open while the selector is off, which gave a second operating point with the follower off and stopped the start-up transient near 0.6 V.
+
+Switch resistance
+   The MSB switch, whose source sits lowest, has the least gate drive, so equal switches make the step from code 31 to 32 small (0.30% against 0.38% beside it). The switches are 0.13 um long and scaled with their segments, the MSB one wider than its binary share. The steps follow the ladder law (0.34 to 0.43%). The law's step grows towards code 0.
+
+Phase margin with the series ladder
+   The series ladder's resistance at ``fb`` costs phase at fast hot. A 0.29 pF MIM capacitor from the top of the string to ``fb`` adds a zero near 200 kHz.
 
 Reset
 -----
 
 Comparator delay at the carrier-loss slope
-   The first stage's pole (gain times load capacitance over transconductance, about 340 ns) made the low trip 8.6 mV late on a 0.05 V/us fall. A tail of 24 units and a 0.5 um by 0.5 um second stage bring the lag to 4.6 mV.
+   The first stage's pole (gain times load capacitance over transconductance) delays the low trip on a 0.05 V/us fall. A tail of 24 units and a 0.5 um by 0.5 um second stage hold the lag to 4.6 mV.
 
 Narrow-width effect in the bias mirrors
-   An 8 um by 1 um lv NMOS mirror gave a ratio of 17 where 8 was drawn. Every bias device is now built from 1 um wide fingers.
+   An 8 um by 1 um lv NMOS mirrors a ratio of 17 where 8 is drawn. Every bias device is built from 1 um wide fingers.
 
 Hysteresis device
-   A 0.7 um hysteresis device gave 0.3 mV of hysteresis instead of 2 mV. It was sized by simulation to 1.0 um.
+   The hysteresis device is sized by simulation (1.0 um for 2 mV), since 0.7 um gives only 0.3 mV.
 
 Second stage tripping early
-   A wide second-stage PMOS tripped 3 to 4 mV early and released 8 mV late at fast hot, near the edge of regulation. It is now 0.5 um by 0.5 um with a sink of three units.
-
-Undriven reset after synthesis
-   Yosys' dfflibmap without the Liberty read as a library first left ``rst_n`` undriven. The synthesis script now reads it with ``read_liberty -lib`` before mapping.
-
-Unknown reset in the RTL bench
-   With ``por_ok`` starting at 0 there is no falling edge, so the RTL's ``rst_n`` started unknown. The bench drives ``por_ok`` from unknown to 0.
-
-Trim range check
-   The trim script's range check assumed an output that rises with the code, so a reversed law raised an error instead of picking a wrong code. The check no longer assumes an order, and the tests see codes 20 and 44 swapped.
+   A wide second-stage PMOS trips 3 to 4 mV early and releases 8 mV late at fast hot. It is 0.5 um by 0.5 um with a sink of three units.
 
 Logic below 0.45 V
-   At slow cold with the output under 0.42 V every logic node sits at a ratio of leakages (``rst_n`` near 0.55 times the output). The ramp bench does not judge ``rst_n`` below 0.45 V.
+   At slow cold with the output under 0.42 V every logic node sits at a ratio of leakages (``rst_n`` near 0.55 times the output), which is no logic level. The ramp bench does not judge ``rst_n`` below 0.45 V.
+
+Logic
+-----
+
+Undriven reset after synthesis
+   Yosys' dfflibmap leaves ``rst_n`` undriven unless the Liberty is read as a library first. The synthesis script reads it with ``read_liberty -lib`` before mapping.
+
+Unknown reset in the RTL bench
+   With ``por_ok`` starting at 0 there is no falling edge, so the RTL's ``rst_n`` starts unknown. The bench drives ``por_ok`` from unknown to 0.
+
+Trim script range check
+   A range check that assumes an output rising with the code raises an error on a reversed law instead of picking a wrong code, which hides the fault. The check assumes no order, and the tests swap codes 20 and 44.
+
+Simulation
+----------
+
+Second operating point of the supply
+   The supply has a second DC solution with the reference off, in which an ideal sink pulls the output below ground (-0.08 V at 2.727 V, code 32, tt). Gmin and source stepping both fail to leave it. The held-rail decks hold the main nodes near their regulated levels in the transient's initial solution, settle for 200 us, and read the output twice 50 us apart, which must agree within 0.2 mV. The chain takes its supply state from the last point of the same transient, and the rejection and stability benches give every node's last value as a ``.nodeset`` to their AC operating points. A bare operating point read 33 dB of rejection at fast_hot and 2.1 V, and the stability deck's hand-kept nodesets had to be interpolated by corner and rail and named every internal node of the reference.
 
 Whole-chain operating point
-   The operating point of the whole chain did not converge once the reset comparator's hysteresis, ``por_sync`` or the logic load was present, and ngspice fell back to a transient start from zero. The chain bench now solves the supply side alone on the held rail first, and holds its nodes at that solution while the operating point of the rest is found.
+   The operating point of the whole chain does not converge with the reset comparator's hysteresis, ``por_sync`` and the logic load present, and ngspice then falls back to a transient start from zero. The chain solves the supply side alone on the held rail first and holds its nodes at that solution while the operating point of the rest is found.
 
-Trim ladder run time
-   With 550 unit resistors and three selector trees of 252 switches each, the ladder made a carrier-rate run ten times slower than the rest of the chain, and a 214 us ramp with the reset parts took 13 minutes at tt. Merging the units below the lowest tap and above the highest halved that. The ladder is now a series trim: six binary segments of rhigh at the top of the string, each shorted by an lv PMOS whose gate is its trim pin, above a fixed string that holds the three taps. The window ratios no longer depend on the code, the ladder has six switches, and the same ramp runs in about one minute.
-
-Ladder with one selector at the top
-   A ladder that selects where the output enters the string, with fixed taps for ``fb``, ``fb_uv`` and ``fb_ov``, gave exact windows and ran ten times faster, but the supply's operating point then settled with the follower off and the output negative at 3.2 V, and the start-up transient stopped as the selector turned on near 0.6 V. The series trim ladder keeps the string connected at every code and at every output level, since its switches only short segments.
-
-Switch resistance in the series trim ladder
-   With equal 0.5 um long switches the step from code 31 to 32 was 0.30% against 0.38% beside it, since the MSB switch, whose source sits lowest, was far more resistive than its share. The switches are now 0.13 um long and scaled with their segments, the MSB one wider than its binary share, which gives steps of 0.34 to 0.43% following the ladder law at tt, slow_cold, fast_hot and the crossings ss 70 C and ff -20 C. The law's step grows towards code 0, so the largest step is 0.43% there.
-
-Ladder centre against the first cut's reference
-   With 125 units below ``fb`` the fast_hot die read 0.7564 V at code 32 and needed more than code 63 gives, so the load-step bench could not trim it, and the slow_cold die trimmed to code 2. With 122 units the slow_cold die trims to code 1 and the fast_hot die to code 63. The ladder spans the same 27% either way, and the first cut's reference spreads over nearly all of it.
-
-Phase margin with the series ladder
-   The series ladder took the fast_hot margin at 10 uA from 50.6 to 49.3 degrees. A 0.29 pF MIM capacitor from the top of the string to ``fb`` adds a zero near 200 kHz, which gives 54.1 degrees there and 65.1 to 81.1 degrees elsewhere.
-
-Held-rail operating point in the dead state
-   With the series ladder the held-rail operating point at 2.727 V, code 32 and 20 uA fell into a second solution in which the reference is off and the ideal sink pulls the output to -0.08 V. Gmin and source stepping both failed and the transient start ended there. Other rails and codes converged. The held-rail decks now hold the supply's main nodes near their regulated levels in the transient's initial solution and let it settle for 200 us, and the output is read twice 50 us apart and must agree within 0.2 mV. A start with uic instead stopped with "timestep too small" on two of 16 tt mismatch samples. The chain takes its supply state from the last point of the same transient.
-
-Time step collapse when the reset parts switch
-   With ``por_cmp`` and ``por_sync`` on the regulated output, ngspice stops with "timestep too small" as the reset switches. The node that the message names is only the first node of the netlist: it read ``xreference.vn`` in the ramp deck and ``ib_por`` once the reset instances were listed first. The stop is reproduced without the supply, on one ``sg13g2_dfrbpq_1`` run from a fixed 0.87 V with a 2.56 MHz clock and a reset that toggles every 1.1 us, at maximum steps of 2, 5 and 20 ns, with reltol 1e-3, KLU, the trapezoidal method, first-order gear or a larger gmin. The same deck runs through at a 1 ns maximum step, as do ``sg13g2_dfrbp_1`` and a chain of four flip-flops with the tie cell. Without the clock it runs through at 20 ns. In the ramp deck at 20 ns, holding ``por_sync`` in reset or feeding the comparator and ``por_sync`` from an ideal copy of ``vout`` carried the tt ramp through. The comparator changes that were tried (hysteresis device on ``fb_uv``, no hysteresis, three output inverters), an ideal buffer on ``vref``, an RC filter on the reset parts' supply, rshunt and itl4 did not. At a 1 ns maximum step the whole tt ramp runs through in 11 minutes (released 4.1% high and asserted 4.5% low at code 32, untrimmed), fast_hot still stops at 115.9 us, and at slow_cold the output never rises above 0.49 V on the slow ramp to 2.1 V. The ramp bench runs at a 20 ns maximum step, where it stops. The cause is not found yet.
+Time step collapse in the reset parts
+   Transients that carry ``por_cmp`` and ``por_sync`` on the regulated output stop with "timestep too small" as the reset switches, with the time step cut to 1e-19 s. The node that the message names (``vrect``, ``vout``, ``xreference.vn`` or ``clock``) is not where the trouble lies. In every stop that was traced, a comparator output node that a few tens of nA drive (``bad_uv`` or ``bad_ov``) was falling through the window gate's threshold over 100 to 300 ns, or the flip-flops' reset was rising as slowly. The startup deck with the reset parts stops at tt (81.1 us), fast_hot (59.8 us) and slow_cold (175.8 us), and the quiescent deck at tt (9.1 us). Isolated, a flip-flop whose reset rises over 30 ns to 1 us with the clock running stops in 13 of 24 runs, and in none of 30 when a kit buffer drives its reset from the same ramp. A lone inverter, NOR gate, Schmitt trigger or latch driven from a stiff slow ramp runs through (24 runs), while a Schmitt trigger driving the flip-flop's reset stops in 11 of 16. None of the circuit changes tried in the startup deck at the three corners cures every corner: two more output inverters, 100 fF on the comparator outputs, no hysteresis, a buffered hysteresis switch, ten times the second stages' sink current, or combinations of these (each ran through at one or two corners and stopped at another). Neither do the simulator settings: maximum steps of 2 and 10 ns, abstol 1e-10, the trapezoidal method, first-order gear, KLU, gmin, chgtol or pivtol. rshunt 1e9 moves the stop later, and trtol 1 runs the tt start-up through (release at 54.2 us) but stops at slow_cold and in the quiescent deck. The startup, quiescent and load-step benches therefore leave the reset parts out, and the ramp bench for the reset row stops. This stays open in ``signoff/pending``.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design against the requirements alone. Each finding below is a failing case worked through by hand, and findings 10 to 12 came from a second reading of the plan. The last column names the bench or row that now shows the case.
+The plan was reviewed before design against the requirements alone. Each finding below is a failing case worked through step by step, and findings 10 to 12 came from a second reading of the plan. The last column names the bench or row that now shows the case, or says that none does yet.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan was reviewed before design against the requirements alone. Each finding
      - An unbounded gate start-up current lifts the output to about 2 V at 7 dBm before the reference runs, and the reset could release with the output far high.
      - breaks the reset rule
      - A bounded gate pre-bias (follower replica plus one diode) until ``ok``, and a window comparator with a high tap.
-     - startup bench (peak output, ``rst_n``); row reset_guard
+     - startup bench (peak output before ``ok``); row reset_guard, open, and ``rst_n`` is not in the startup bench yet (both listed in ``signoff/pending``)
    * - 5
      - ``ok`` only showed that the reference ran, so the reset could release at carrier-on with the reference at 70% or release again on the way down near 0.55 V.
      - blocks reset_guard
@@ -41,7 +41,7 @@ The plan was reviewed before design against the requirements alone. Each finding
      - A load step with the gate held dips by U_T ln 5 (4.1 to 5.6% from -20 to 70 C), past a tight reset threshold, and a filter on the comparator would hide carrier loss.
      - the logic is reset on load steps
      - No filter on assert, the low trip at 4.0%, and a gate slew aim of 100 mV/us.
-     - load_step bench, which prints whether ``rst_n`` fell
+     - load_step bench (dip, and the overshoot on release, own row load_step_overshoot); the reset parts are not in that bench yet, so whether ``rst_n`` falls is open (``load_step_reset`` in ``signoff/pending``)
    * - 7
      - The accuracy budget summed to about 2.2% with the logic ripple and the rail's distance from the trim point counted correctly.
      - margin on vout_trimmed and function
@@ -51,7 +51,7 @@ The plan was reviewed before design against the requirements alone. Each finding
      - With only 0.4 uA through the follower the output pole falls below the crossover and the phase margin is near 20 degrees.
      - margin
      - The minimum load is 10 uA, the quiescent figure is taken with the 10 uA sink in place less its own current, and unloaded settling is checked.
-     - rows quiescent and phase_margin; unloaded settling run
+     - rows quiescent, phase_margin and the own row phase_margin_idle (no bench load); the unloaded settling run is not made yet (``unloaded_settling`` in ``signoff/pending``)
    * - 9
      - The longest rows need about 150 CPU minutes if each trim point runs its own carrier-rate characteristic.
      - CI time
@@ -72,3 +72,68 @@ The plan was reviewed before design against the requirements alone. Each finding
      - breaks function
      - A larger output capacitor with the loop retuned, and a chain bench whose logic draws its charge on the rising clock edge.
      - row function; chain bench logic load, 605 pF output capacitor, ripple 5.7 to 6.8 mV peak to peak
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a design review of its netlists, benches and waveforms, with single benches and scratch decks run at one corner each. The plan was changed as stated, and no requirement was eased. Figures in the second column are the first cut's, from the review's runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 14 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The reference was a resistor beta multiplier whose level was the gate voltage of one 0.38 by 0.5 um lv diode: 2.9% sigma over mismatch at tt, +12.7% at ss, -10.8% at ff, and +2.0% from 27 to 70 C at ff, so a third of the trimmed dice needed a code beyond the ladder.
+     - blocks vout_trimmed, untrimmed_spread, function
+     - A self-cascode subthreshold reference whose lv and hv devices differ in threshold, on an hv self-cascode PTAT step, every level-setting device at least 10 um2.
+     - reference bench with 8 samples (own rows reference_spread, reference_drift, reference_current, reference_line); rows vout_trimmed and untrimmed_spread
+   * - 14
+     - With the logic idle the follower carried about 0.5 uA and the phase margin was 13 deg at fast hot and 16 deg at slow cold, since the 10 uA of the benches is a bench sink.
+     - the output rings at every power-up
+     - The OTA's tail set by a 1:50 replica of the follower's current, with the reference's start part of 5 to 10 nA only.
+     - stability bench at 0, 10 and 50 uA; own row phase_margin_idle
+   * - 15
+     - The stability bench broke only ``fb`` and left the path through ``vref`` closed, which read -180 deg at 10 Hz and 24 dB of gain where the whole loop has 61 dB. The gate lay inside one cell, so no bench could open it.
+     - the row judged the wrong loop
+     - The regulator split into the leaves ``ota`` and ``follower``, joined on ``gate`` and ``tail`` in SPICE; the bench opens ``gate`` between them.
+     - stability bench, which prints the loop phase at 10 Hz
+   * - 16
+     - At slow cold a 0.34 uA pre-bias put ``ok`` at 80 us and settling at 122 us, and ``vref`` overshooting to 0.81 V after ``ok`` took the output to 1.18 V.
+     - blocks startup; lv stress
+     - Pre-bias through 700 kohm into the replica clamp; ``ok`` waits for ``vref`` within about 5% of a copy delayed by 10 us.
+     - row startup; startup bench (peak before ``ok``, highest lv device voltage); ``reference_ok`` in ``signoff/pending``
+   * - 17
+     - The first pump stage's clamp well swung 0.68 V below ground at -4 dBm and 0.98 V at 7 dBm, and every stage's pump node swings about 1 V below ground at carrier-on.
+     - hidden loss at -4 dBm; latch-up risk
+     - Every clamp an hv NMOS with its body on ``vss``.
+     - core bench (lowest well and body voltage, own row core_well); the planted fault of a well on the wrong terminal
+   * - 18
+     - A 10 to 50 uA step dipped 41 to 43 mV, past the reset's low trip, because the OTA lifts the gate at 20 to 35 mV/us whatever its tail.
+     - the logic is reset on an allowed step
+     - A push at the follower for the dip and a sink for the release, each set off by a detector replica against a held copy of its current.
+     - rows load_step and load_step_overshoot; ``load_step_reset`` in ``signoff/pending`` until the reset parts are in the bench
+   * - 19
+     - Tap rounding put the low trip 3.82 to 4.17% low, and the offsets, half a step and the drift brought it to 7.1%.
+     - breaks the reset rule on many dice
+     - Fixed window taps 3.0% below and 3.2% above ``fb`` at every code; OTA input pair near 150 um2 a device (3-sigma offset 0.72%).
+     - row reset_guard with 4 samples, open; ``reset_trip_budget`` in ``signoff/pending``
+   * - 20
+     - The reset comparator stopped ngspice when it switched, so the ramp bench ran at a 5 ns step for 35 minutes a corner, and the other benches left the reset out.
+     - reset unproven; CI time
+     - Traced to comparator outputs and flip-flop resets moving slowly through a gate's threshold; no circuit change tried cures every corner (design notes).
+     - ``reset_guard`` and ``quiescent_reset`` in ``signoff/pending``
+   * - 21
+     - CI took 44 minutes on 8 cores, and a 7 dBm chain run took about 22 CPU minutes, so a loaded machine ran the chain past its 30-minute limit.
+     - CI fails under load
+     - A series trim ladder of six switches, and held-rail decks for the trim point.
+     - CPU minutes of each bench, reported with each sign-off run
+   * - 22
+     - The cells were grids of devices with a net label on every pin, written by scripts.
+     - the schematics cannot be read
+     - The cells drawn as schematics and edited directly.
+     - read at review
