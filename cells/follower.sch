@@ -93,13 +93,13 @@ spiceprefix=X}
 T {to vss, so that it powers up with the push held off} 320 -30 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 300 -20 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 480 -240 0 0 {name=MPSENSE
-w=26u
+w=30u
 l=2u
-ng=13
+ng=15
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-T {13 fingers against the detector's ten: the trip of the push, about 10 mv of dip} 520 -270 0 0 0.2 0.2 {}
+T {15 fingers against the detector's ten: the push's trip, set above the logic's ripple at -4 dBm} 520 -270 0 0 0.2 0.2 {}
 N 500 -300 500 -270 {lab=vrect}
 N 500 -270 500 -240 {lab=vrect}
 N 500 -210 500 -150 {lab=cascode}

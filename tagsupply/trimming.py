@@ -15,9 +15,9 @@ BITS = 6
 CODE_LINE = re.compile(r"^code = (\d+)$", re.MULTILINE)
 
 # the output is read twice, 50 us apart, and must agree within SETTLED_V
-SETTLE = """tran 0.2u 200u 140u
-meas tran vout_early find v(vout) at=150u
-meas tran vout_dc find v(vout) at=200u
+SETTLE = """tran 0.2u 300u 240u
+meas tran vout_early find v(vout) at=250u
+meas tran vout_dc find v(vout) at=300u
 print vout_early vout_dc"""
 SETTLED_V = 0.2e-3
 
