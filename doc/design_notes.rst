@@ -79,7 +79,7 @@ Finger width sets mirror ratios
    The model's current for the same total W/L depends on the finger width (ten fingers gave about 1.8 times one finger). Replica and detector devices use the same 10 um fingers, and their ratios are set by finger count.
 
 Load-step dip
-   With the gate held, a step from 10 to 50 uA moves the output by U_T ln 5 (35 to 48 mV from -20 to 70 C), and the OTA lifts the 16 pF gate node no faster than its crossover allows, so any path into the gate node is too slow. The follower has a push of its own: a detector replica's current is compared on node ``sense`` with a copy held for about 10 us, and a 10/0.5 um hv PMOS from ``vrect`` to ``vout`` conducts while the replica's current jumps. A weak PMOS holds ``sense`` up when the replica carries nothing, since otherwise "push on, output high, gate at 0" is a second operating point. A small hv cascode on ``vout`` isolates the push gate from the long sense device. The ratio of sense and detector sets the trip, and the mismatch of replica and detector sets its worst case (22.0 mV at fast_hot over 8 samples, scratch).
+   With the gate held, a step from 10 to 50 uA moves the output by U_T ln 5 (35 to 48 mV from -20 to 70 C), and the OTA lifts the 16 pF gate node no faster than its crossover allows, so any path into the gate node is too slow. The follower has a push of its own: a detector replica's current is compared on node ``sense`` with a copy held for about 10 us, and a 10/0.5 um hv PMOS from ``vrect`` to ``vout`` conducts while the replica's current jumps. A weak PMOS holds ``sense`` up when the replica carries nothing, since otherwise "push on, output high, gate at 0" is a second operating point. A small hv cascode on ``vout`` isolates the push gate from the long sense device. The ratio of sense and detector sets the trip, and the mismatch of replica and detector sets its worst case. The trip must lie above the logic's ripple: with 13 sense fingers against the detector's ten the push fired on every clock edge at -4 dBm, drew its current from the rail and lifted the output, which gave 17.7 mV of ripple with the rail 90 mV low at tt and 48.6 mV of ripple at slow_cold, where the chain missed by 4.5%. With 15 fingers the same chain windows show 6.5 and 9.9 mV of ripple and the rail holds (scratch copies of the chain decks, extracted core), and the step's dip grows from 17.7 to 20.2 mV to 20.4 to 24.5 mV (signoff sim load_step, schematic).
 
 Release overshoot
    On the release from 50 to 10 uA the follower simply turns off, and 10 uA discharges 605 pF slowly, so the output rose 29 to 37 mV. A sink of its own holds this at 10 to 14 mV: a stacked reference detector's current is held for about 7 us, a 1.25 times copy of it runs against a matching release detector, and the difference drives a 10/0.5 um hv NMOS from ``vout`` to ``vss`` through a 1:160 mirror. A pull-down that mirrors half of the live reference current keeps the sink off at rest at any load, and the held capacitor goes to ``vrect`` so that the sink powers up off. Several first attempts failed and explain the details. A voltage-mode trigger must swing 0.5 V on a weakly driven node and lagged 250 to 300 ns. Single 0.5 um detectors gain about 7% of current per 0.1 V of drain voltage, so both detectors are stacks of two. The follower's replica as the reference made the sink draw 20 to 50 uA at rest at 3.2 V. A resistor pull-down gave a fixed dead zone that the rest current outgrows at 50 uA, where the sink latched. A held time constant of 1.2 or 2.6 us let a release to an idle load overshoot 23 to 30 mV. The sink conducts for about 50 us after a release, which is the price of holding a release to an idle load.
@@ -140,3 +140,35 @@ Whole-chain operating point
 
 Time step collapse in the reset parts
    Transients that carry ``por_cmp`` and ``por_sync`` on the regulated output stop with "timestep too small" as the reset switches, with the time step cut to 1e-19 s. The node that the message names (``vrect``, ``vout``, ``xreference.vn`` or ``clock``) is not where the trouble lies. In every stop that was traced, a comparator output node that a few tens of nA drive (``bad_uv`` or ``bad_ov``) was falling through the window gate's threshold over 100 to 300 ns, or the flip-flops' reset was rising as slowly. The startup deck with the reset parts stops at tt (81.1 us), fast_hot (59.8 us) and slow_cold (175.8 us), and the quiescent deck at tt (9.1 us). Isolated, a flip-flop whose reset rises over 30 ns to 1 us with the clock running stops in 13 of 24 runs, and in none of 30 when a kit buffer drives its reset from the same ramp. A lone inverter, NOR gate, Schmitt trigger or latch driven from a stiff slow ramp runs through (24 runs), while a Schmitt trigger driving the flip-flop's reset stops in 11 of 16. None of the circuit changes tried in the startup deck at the three corners cures every corner: two more output inverters, 100 fF on the comparator outputs, no hysteresis, a buffered hysteresis switch, ten times the second stages' sink current, or combinations of these (each ran through at one or two corners and stopped at another). Neither do the simulator settings: maximum steps of 2 and 10 ns, abstol 1e-10, the trapezoidal method, first-order gear, KLU, gmin, chgtol or pivtol. rshunt 1e9 moves the stop later, and trtol 1 runs the tt start-up through (release at 54.2 us) but stops at slow_cold and in the quiescent deck. The startup, quiescent and load-step benches therefore leave the reset parts out, and the ramp bench for the reset row stops. This stays open in ``signoff/pending``.
+
+Crossings
+---------
+
+Each block's shortest bench ran once outside CI at the crossings of the specification's ranges: fast and hot with the 2.1 V rail, and the passives' corners against the transistors' (ss devices at -20 C with best-case resistors and capacitors, ff devices at 70 C with worst-case ones). Slow and cold is the slow_cold corner itself. The passive crossings are copies of the decks that ``signoff sim`` wrote for the named corner, with the resistor and capacitor library lines swapped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block, bench
+     - Crossing
+     - Result
+   * - regulator, stability (``signoff sim --at vdd=2.1``, schematic)
+     - ff, 70 C, 2.1 V
+     - 77.6 and 74.3 deg at 10 and 50 uA, 71.4 deg idle
+   * - reference and regulator, startup (``signoff sim --at vdd=2.1``, schematic)
+     - ff, 70 C, 2.1 V
+     - settles in 66.3 us
+   * - reference, reference bench (nominal sample, schematic)
+     - ss, -20 C, best-case passives
+     - spread 0.80%, drift 0.54%, 0.177 uA, line 0.30 %/V, ``ib_ota`` 6.0 nA
+   * - reference, reference bench (nominal sample, schematic)
+     - ff, 70 C, worst-case passives
+     - spread 1.90%, drift 0.42%, 0.409 uA, line 0.25 %/V, ``ib_ota`` 11.1 nA
+   * - core, core bench (extracted)
+     - ss, -20 C, best-case passives
+     - highest rail at 7 dBm 3.189 V against 3.2 V, -4 dBm rail 2.947 V, lowest well -0.150 V
+   * - limiter, limiter_leak deck (extracted core)
+     - ff, 70 C, worst-case passives
+     - 3.35 uA at 2.1 V against 1 uA, knee (1 uA) at 1.99 V
+
+The limiter misses its leakage row with worst-case resistors at fast hot, and its 7 dBm clamp comes within 11 mV of 3.2 V with best-case passives at slow cold. Its knee is set by the sensing stack's current into an rhigh resistor, so the resistor's spread moves the knee against the transistors' spread. Both cases are listed in ``signoff/pending`` (``limiter_passive_crossing``).

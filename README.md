@@ -3,7 +3,7 @@
 This is the supply macro of a passive 915 MHz UHF RFID tag on IHP SG13G2. It turns the antenna's carrier into a trimmed 0.85 V rail for the tag's logic, which must hold within 2% from -4 dBm to 7 dBm of input power while the logic switches on it. A three-stage Dickson multiplier on sg13_hv MOS diodes charges the unregulated rail `vrect`, and a shunt limiter with a sensing stack holds that rail below 3.2 V. A reference run from the output sets the level through a 6-bit rhigh trim ladder, and a single-stage OTA drives an sg13_hv NMOS follower from `vrect` to make `vout`. A window comparator on the same ladder and a small synchronous block release `rst_n` only while the trimmed output is within reach. The reference is a self-cascode of an lv NMOS over an sg13_hv NMOS in weak inversion, whose threshold difference stands on an hv PTAT step that cancels its remaining slope, so no resistor sets its level.
 
 ```
-rf ─► multiplier (3 × pump_stage) ─► vrect ─┬─► regulator (OTA, hv NMOS follower) ─► vout ─► tag logic
+rf ─► multiplier (3 × pump_stage) ─► vrect ─┬─► regulator (ota ─gate─► follower) ─► vout ─► tag logic
            limiter ─────────────────────────┤        ▲ pre-bias until ok                │  out_cap
            rail_cap ────────────────────────┘        │                                  ├─► reference ─► vref, ok
                                                      trim_ladder (fb, fb_uv, fb_ov) ◄───┤
@@ -51,14 +51,14 @@ The chain's output ripple is 5.7 to 6.8 mV peak to peak at the three corners, an
 | Folder | Contents |
 |---|---|
 | `cells/` | leaf cells as xschem schematics, one block a file |
-| `spice/` | `multiplier`, `core` and `tag_supply`, which only instantiate leaves |
+| `spice/` | `multiplier`, `core`, `regulator` and `tag_supply`, which only instantiate leaves |
 | `rtl/` | `por_sync` in SystemVerilog |
 | `layout/` | the Magic script that draws `core`, the mending of its rhigh layers and the script of its picture in `doc/` |
 | `tools/` | synthesis script, the Verilog-to-SPICE writer for `por_sync`, the merging of extracted fingers |
 | `tagsupply/` | Python: production trim, L-match design, core characteristic, die trim, ngspice runner |
 | `benches/` | ngspice decks and command benches, one for each bench of the sign-off configuration |
 | `signoff/` | the sign-off configurations (`tagsupply`, and `core` for the drawn core), the locked limits and the list of open items |
-| `tests/` | pytest tests; inputs written here are in `tests/cases/` |
+| `tests/` | pytest tests; inputs written here are in `tests/cases/`, the planted faults' patches among them |
 | `doc/` | datasheet, design notes and the design review |
 
 ## Tools
