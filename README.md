@@ -10,30 +10,6 @@ rf ─► multiplier (3 × pump_stage) ─► vrect ─┬─► regulator (ota 
                                                                     por_cmp ─► por_sync ─► rst_n
 ```
 
-## Results
-
-The figures below come from one whole `.ci/run` of commit 02c1bb7 in a fresh clone, whose `signoff run signoff/tagsupply.toml` ran on the schematics with estimated wire loads (no extracted layout yet), at the corners of the locked limits: tt (2.5 V, 27 C), slow_cold (ss, 2.1 V, -20 C) and fast_hot (ff, 3.2 V, 70 C). Every figure is a schematic figure. Rows not met are listed with their reasons in `signoff/pending`, which CI prints.
-
-| Row | Limit | tt | slow_cold | fast_hot | State |
-|---|---|---|---|---|---|
-| function_tt, output error, whole chain at -4 and 7 dBm | at most 2% | 0.45% | | | met |
-| function, the same at every corner | at most 2% | 0.45% | 0.64% | 2.52% | open |
-| vout_trimmed, 8 mismatch samples, -20 and 70 C | at most 2% | 0.97% | 0.60% (8 of 16 runs trimmed) | 2.28% (10 of 16 runs trimmed) | open |
-| untrimmed_spread, output at code 32 before trim | within 12% | -2.4 to 6.3% | 10.6 to 19.5% | -13.4 to -5.0% | open |
-| vrect_7dbm, highest rail at 7 dBm | at most 3.2 V | 2.84 V | 2.98 V | 2.73 V | met on the schematic; the core is not drawn yet |
-| limiter_leak at 2.1 V | at most 1 uA | | | 0.68 uA | met |
-| limiter_clamp (own row), rail at 1 mA | at most 3.2 V | 2.95 V | 3.08 V | 2.87 V | met |
-| load_step dip, 10 to 50 uA | at most 80 mV | 40.6 mV | 36.9 mV | 42.3 mV | met |
-| phase_margin at 10 and 50 uA | at least 50 deg | 65.1 deg | 72.8 deg | 54.1 deg | met |
-| startup settling | at most 100 us | 70.5 us | 123.5 us | 77.2 us | open |
-| reset_guard, slow ramp with 4 mismatch samples | at most 5% | no figure | | | open |
-| quiescent | at most 4 uA | 1.40 uA | | | met, without the reset parts |
-| psrr_dc (stretch), rail 2.1 and 3.2 V | at least 46 dB | 61.8 dB | 59.2 dB | 60.0 dB | met |
-| psrr_1mhz (stretch) | at least 20 dB | 46.5 dB | 45.6 dB | 47.0 dB | met |
-| logic_bench | 0 failures | 0 | | | met |
-
-The chain's output ripple is 5.7 to 6.8 mV peak to peak at the three corners, and `rst_n` is released at the end of every chain run. The reset ramp bench (row reset_guard) stops in every run: ngspice stops with "timestep too small" when the reset flip-flops switch, which `doc/design_notes.rst` traces to the kit's flip-flop cells at a 20 ns maximum step. The model rows and the logic flow rows have no bench yet. The whole `.ci/run` took 8.2 minutes on 8 cores. The benches took 61 CPU minutes: 35 in the six chain runs (7.7 minutes the longest), 14 in the 48 regulation runs, 6 in the four ramp runs and 4 in the core runs.
-
 ## Ports
 
 | Port | Direction | Level | Function |
@@ -45,6 +21,37 @@ The chain's output ripple is 5.7 to 6.8 mV peak to peak at the three corners, an
 | `rst_n` | out | `vout` logic | low while the output is out of reach |
 | `clk` | in | `vout` logic | tag clock, for the reset release |
 | `trim5` .. `trim0` | in | `vout` logic | trim code, 0 lowest output, 63 highest |
+
+## Results
+
+The figures below come from `signoff run signoff/tagsupply.toml` and `signoff run signoff/core.toml` of commit 4312282 in the working tree on 8 cores, at the corners of the locked limits: tt (2.5 V, 27 C), slow_cold (ss, 2.1 V, -20 C, worst-case passives) and fast_hot (ff, 3.2 V, 70 C, best-case passives). The core (`core.toml`, and the core inside every bench that runs it) is simulated from its extracted layout, and every other block from its schematic with estimated wire loads. Rows not met are listed with their reasons in `signoff/pending`, which CI prints. The rows under "own" are the project's, from the design review.
+
+| Row | Limit | tt | slow_cold | fast_hot | Source | State |
+|---|---|---|---|---|---|---|
+| function_tt, output error, whole chain at -4 and 7 dBm | at most 2% | 0.72% | | | schematic, extracted core | met |
+| function, the same at every corner | at most 2% | 0.72% | 1.26% | 0.84% | schematic, extracted core | met |
+| vout_trimmed, 8 samples, -20 and 70 C, rail 2.1 and 3.2 V | at most 2% | 0.68% | 0.70% | 0.52% | schematic | met |
+| untrimmed_spread, code 32 before trim, 8 samples | within 12% | -3.5 to -0.5% | -2.7 to 0.3% | -5.4 to -2.3% | schematic | met |
+| vrect_7dbm, highest rail at 7 dBm | at most 3.2 V | 2.83 V | 2.98 V | 2.72 V | extracted | met |
+| limiter_leak at 2.1 V | at most 1 uA | | | 0.68 uA | extracted | met |
+| load_step dip, 10 to 50 uA | at most 80 mV | 22.4 mV | 20.4 mV | 24.5 mV | schematic | met |
+| phase_margin at 10 and 50 uA | at least 50 deg | 76.0 deg | 77.4 deg | 73.8 deg | schematic | met |
+| startup settling | at most 100 us | 72.0 us | 162.7 us | 56.4 us | schematic | open |
+| reset_guard, slow ramp, 4 samples | at most 5% | no figure | no figure | no figure | | open |
+| quiescent, without the reset parts | at most 4 uA | 0.96 uA | | | schematic | met |
+| logic_bench | 0 failures | 0 | | | RTL and gates | met |
+| psrr_dc (stretch), rail 2.1 and 3.2 V | at least 46 dB | 64.5 dB | 64.1 dB | 62.9 dB | schematic | met |
+| psrr_1mhz (stretch) | at least 20 dB | 41.1 dB | 35.7 dB | 44.1 dB | schematic | met |
+| limiter_clamp (own), rail at 1 mA | at most 3.2 V | 2.95 V | 3.08 V | 2.87 V | extracted | met |
+| phase_margin_idle (own), no bench load | at least 45 deg | 71.5 deg | 73.9 deg | 73.6 deg | schematic | met |
+| load_step_overshoot (own), 50 back to 10 uA | at most 21 mV | 10.3 mV | 14.3 mV | 9.8 mV | schematic | met |
+| core_well (own), lowest well or body | at least -0.3 V | -0.12 V | -0.12 V | -0.13 V | extracted | met |
+| reference_spread (own), 8 samples | at most 9% | 1.9% | 1.2% | 3.8% | schematic | met |
+| reference_drift (own), 27 C to -20 and 70 C | at most 0.8% | 0.54% | 0.58% | 0.47% | schematic | met |
+| reference_current (own) | at most 0.5 uA | 0.26 uA | 0.18 uA | 0.45 uA | schematic | met |
+| reference_line (own), 0.80 to 0.90 V | at most 0.5 %/V | 0.22 %/V | 0.93 %/V | 0.25 %/V | schematic | open |
+
+The model rows (reset_release, model_vout, model_agreement, vout_m6dbm) and the logic flow rows (logic_slack, logic_route) have no bench yet. The core's own configuration passes: zero DRC errors, an LVS match of 18 devices and 3 ports, and both of its planted faults caught. The transients that carry the reset comparator and `por_sync` stop with "timestep too small", so the ramp, startup, quiescent and load-step benches leave the reset parts out or give no figure, as `doc/design_notes.rst` explains. In the chain runs `rst_n` is released at every corner and power, and the output ripple is 5.7 to 8.8 mV peak to peak. The sign-off of `tagsupply` took 18.1 minutes and 123 CPU minutes, and that of `core` 3.9 minutes. Of the benches' wall time with eight running at once, the six chain runs took 71 minutes (14.6 the longest), the 48 regulation runs 31, the four ramp runs 15 and the three core runs 6.
 
 ## Files
 
