@@ -265,12 +265,12 @@ C {devices/lab_pin.sym} 960 -150 0 0 {name=l10 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 1120 -365 0 0 {name=RPRE
 model=rhigh
 w=0.5u
-l=128u
+l=91u
 m=1
 b=0
 body=vss
 spiceprefix=X}
-T {700 kohm sets the pre-bias near 2.5 ua and halves its change over the rail range} 1140 -395 0 0 0.2 0.2 {}
+T {about 300 kohm: 1.25 ua at a 2.1 v rail when slow and cold, so that the output before ok clears the headroom replica} 1140 -395 0 0 0.2 0.2 {}
 N 1120 -400 1120 -395 {lab=vrect}
 N 1120 -335 1120 -330 {lab=pre}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -300 0 0 {name=MPPRE
@@ -284,7 +284,11 @@ T {pre-bias switch} 1140 -310 0 0 0.2 0.2 {}
 N 1120 -330 1120 -300 {lab=pre}
 N 1120 -270 1120 -250 {lab=gate}
 C {devices/lab_pin.sym} 1080 -300 0 0 {name=l11 sig_type=std_logic lab=hold}
-N 1120 -250 1120 -180 {lab=gate}
+N 1120 -330 1200 -330 {lab=pre}
+N 1200 -330 1200 -200 {lab=pre}
+N 1200 -200 1120 -200 {lab=pre}
+N 1120 -200 1120 -180 {lab=pre}
+C {devices/lab_wire.sym} 1200 -260 0 0 {name=l27 sig_type=std_logic lab=pre}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -150 0 0 {name=MPCLAMP
 w=2u
 l=0.5u
@@ -292,9 +296,9 @@ ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-T {clamp switch} 1140 -160 0 0 0.2 0.2 {}
+T {clamp switch on the resistor's end, so that it turns off after the pre-bias switch} 1220 -160 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1080 -150 0 0 {name=l12 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 1120 -150 2 0 {name=l13 sig_type=std_logic lab=vrect}
+C {devices/lab_pin.sym} 1120 -150 2 0 {name=l13 sig_type=std_logic lab=pre}
 N 1120 -120 1120 -60 {lab=replica}
 N 1120 -60 1120 -30 {lab=replica}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 0 0 0 {name=MNREPLICA

@@ -598,22 +598,22 @@ N 3160 230 3160 500 {lab=vss}
 N 3360 -310 3360 -360 {lab=vref}
 C {devices/lab_pin.sym} 3360 -360 2 0 {name=l45 sig_type=std_logic lab=vref}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3340 -280 0 0 {name=MRS1
-w=2u
-l=5u
+w=1u
+l=10u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-T {four copies of MT at the same gate drive:
-about 5 Mohm, which tracks MT's current} 3180 -430 0 0 0.2 0.2 {}
+T {four 1/10 segments at MT's gate drive:
+about 22 Mohm, which tracks MT's current} 3180 -430 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3360 -280 2 0 {name=l46 sig_type=std_logic lab=vss}
 N 3280 -280 3320 -280 {lab=g}
 C {devices/lab_pin.sym} 3280 -280 0 0 {name=l47 sig_type=std_logic lab=g}
 N 3320 -280 3320 -200 {lab=g}
 N 3360 -250 3360 -230 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3340 -200 0 0 {name=MRS2
-w=2u
-l=5u
+w=1u
+l=10u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -622,8 +622,8 @@ C {devices/lab_pin.sym} 3360 -200 2 0 {name=l48 sig_type=std_logic lab=vss}
 N 3320 -200 3320 -120 {lab=g}
 N 3360 -170 3360 -150 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3340 -120 0 0 {name=MRS3
-w=2u
-l=5u
+w=1u
+l=10u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -632,8 +632,8 @@ C {devices/lab_pin.sym} 3360 -120 2 0 {name=l49 sig_type=std_logic lab=vss}
 N 3320 -120 3320 -40 {lab=g}
 N 3360 -90 3360 -70 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3340 -40 0 0 {name=MRS4
-w=2u
-l=5u
+w=1u
+l=10u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -645,12 +645,13 @@ N 3360 40 3420 40 {lab=slow}
 C {devices/lab_wire.sym} 3420 40 0 0 {name=w8 sig_type=std_logic lab=slow}
 C {sg13g2_pr/cap_cmim.sym} 3360 100 0 0 {name=CS
 model=cap_cmim
-w=36u
-l=36u
+w=9u
+l=9u
 m=1
 spiceprefix=X}
-T {1.9 pF: the slow copy lags
-vref by about 10 us} 3190 150 0 0 0.2 0.2 {}
+T {0.12 pF: the slow copy lags vref by about 4 us.
+Its charging current comes out of vref, so a larger
+capacitor holds vref back while the core starts} 3190 150 0 0 0.2 0.2 {}
 N 3360 130 3360 500 {lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3720 -600 0 1 {name=MPL
 w=2u
@@ -835,7 +836,19 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 4420 200 2 0 {name=l70 sig_type=std_logic lab=vss}
-N 4420 230 4420 500 {lab=vss}
+N 4420 230 4420 270 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4400 300 0 0 {name=MNA5
+w=1u
+l=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+T {hv on n like the window's sinks: wbad
+cannot fall before they are biased} 4440 320 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 4380 300 0 0 {name=l97 sig_type=std_logic lab=n}
+C {devices/lab_pin.sym} 4420 300 2 0 {name=l98 sig_type=std_logic lab=vss}
+N 4420 330 4420 500 {lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -600 0 0 {name=MNO1
 w=1u
 l=0.5u
