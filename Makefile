@@ -48,12 +48,17 @@ build/layout/core_extracted.spice: build/layout/core.gds build/netlist/core.spic
 picture: build/layout/core.gds
 	$(PYTHON_EXE) layout/picture.py $< doc/core_layout.png
 
-logic: build/netlist/por_sync.spice
+logic: build/netlist/por_sync.spice build/logic/por_sync.vvp
 
 build/netlist/por_sync.spice: rtl/por_sync.sv tools/synth.tcl tools/verilog_to_spice.py
 	@mkdir -p build/logic build/netlist
 	TMPDIR=/tmp yosys -q -c tools/synth.tcl
 	python3 tools/verilog_to_spice.py build/logic/por_sync.v por_sync > $@
+
+# por_sync as the slow transients run it, through ngspice's d_cosim
+build/logic/por_sync.vvp: rtl/por_sync.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ $<
 
 build/setup.done: requirements.txt
 	@mkdir -p build

@@ -1,4 +1,4 @@
-* quiescent current of reference, ladder and regulator from a settled transient
+* quiescent current of reference, ladder, regulator and reset from a settled transient
 .include ../spice/regulator.spice
 .param code=32
 .param bit5={floor(code/32)} bit4={floor(code/16)-2*floor(code/32)} bit3={floor(code/8)-2*floor(code/16)}
@@ -18,9 +18,10 @@ etrim2 trim2 0 vout 0 {bit2}
 etrim1 trim1 0 vout 0 {bit1}
 etrim0 trim0 0 vout 0 {bit0}
 
-* The reset parts stop this transient with "timestep too small", so they are left out and the
-* reference's reset bias is sunk into vout instead.
-vpor vout ib_por 0
+* reset parts, the clock stopped as with the logic idle
+xcomparator vout vref fb_uv fb_ov ib_por ok por_ok 0 por_cmp
+xsync clock por_ok rst_n vout 0 por_sync
+vclock clock 0 0
 
 * The operating point has a second solution with the reference off, so the transient's initial
 * solution holds these levels instead, and the supply settles from there.

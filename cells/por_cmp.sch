@@ -325,13 +325,13 @@ N 300 200 320 200 {lab=vss}
 N 300 230 300 260 {lab=otail}
 N 300 260 120 260 {lab=otail}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 360 0 0 {name=MNOTAIL
-w=1u
+w=24u
 l=5u
-ng=1
+ng=24
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-T {unit tail, the high side may be slow} -20 400 0 0 0.2 0.2 {}
+T {24 units as the low side: a falling rail lifts the output} -20 400 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 140 360 2 0 {name=l21 sig_type=std_logic lab=vss}
 N 120 360 140 360 {lab=vss}
 N 120 390 120 440 {lab=vss}
@@ -355,13 +355,13 @@ N 360 -20 360 330 {lab=bad_ov}
 N 260 80 260 -20 {lab=bad_ov}
 N 260 -20 360 -20 {lab=bad_ov}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 360 0 0 {name=MNOO
-w=1u
+w=3u
 l=5u
-ng=1
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-T {unit sink} 370 370 0 0 0.2 0.2 {}
+T {three units, idle while good} 370 370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 380 360 2 0 {name=l23 sig_type=std_logic lab=vss}
 N 360 360 380 360 {lab=vss}
 N 360 390 360 440 {lab=vss}

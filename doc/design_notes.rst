@@ -58,7 +58,7 @@ Start-up sensing
    A start-up that senses the hv core node, a logarithmic measure of the current, turns off early, and the core then crawls for 100 us at ff hot or sits nearly off when cold. The start-up senses ``vref`` with an lv inverter. A pull-up chain of PMOS with their bodies on ``vdd`` suffers reverse body bias and never raised the start node on a fast ramp, so one pull-up gated by ``vref`` is used. An hv 1/1 kick device overshoots ``vref`` to 0.55 V with a slow decay, and an hv 1/5 device does not.
 
 Delayed copy for ok
-   A delay made from a narrow device in deep subthreshold (in the Gohm range) lets gmin and leakage pull the slow copy of ``vref`` 9 mV low, which gave false window faults. The delay is four copies of the lv device biased like it (about 5 Mohm, tracking its current) into 1.9 pF.
+   A delay made from a narrow device in deep subthreshold (in the Gohm range) lets gmin and leakage pull the slow copy of ``vref`` 9 mV low, which gave false window faults. The delay is made of copies of the lv device biased like it, so that its resistance tracks the device's current.
 
 Delayed copy dragging vref
    The slow copy's charging current comes out of ``vref``. With 1.9 pF behind four copies of MT (about 5 Mohm), ``vref`` ran about 40 mV above the slow copy while the copy charged, and the core crawled with it at every corner: in the startup bench at slow_cold ``vref`` rose from 0.28 to 0.41 V over about 110 us, and in the reference bench at ss, -20 C and 0.80 V it was still 0.5 mV low at 130 us, which was the whole of the slow_cold line figure (0.59 to 0.93 %/V against about 0.1 %/V settled). An ideal buffer between ``vref`` and the same delay brings ``vref`` within 1 mV in 20 us, so the charge drawn is the cause. A larger resistance for the same 10 us (16 segments of 1/10 into 0.12 pF) puts 160 um2 of gate on ``g`` and is no faster than four segments into 0.5 pF (``vref`` within 1 mV at 51 and 52 us at 0.80 V). The delay is four 1/10 segments into 0.12 pF, 22 Mohm and 4.0 us at tt (3.3 to 5.6 us over the corners): ``vref`` is within 1 mV in 29 to 35 us at 0.76 to 0.80 V, ss and -20 C, and the line figure is 0.09 to 0.11 %/V at slow_cold (signoff sim reference, 8 samples, schematic).
@@ -79,7 +79,7 @@ Idle loop
    The follower's transconductance at the 0.4 uA that the ladder and reference draw puts the output pole near the loop's crossover, and a fixed OTA tail leaves 13 to 16 degrees with the logic idle. The OTA's tail is a 1:50 replica of the follower's current, passed on ``tail``, plus the reference's start part of 6 to 11 nA. The idle margin is 71.5 deg at tt (signoff sim stability, schematic). With 55 to 176 nA of start current the idle margin was 28 to 34 degrees.
 
 Pre-bias against the rail
-   A bare PMOS pre-bias with its gate at 0 follows the rail, and the output before ``ok`` reached 1.18 V at 3.2 V. The pre-bias runs through 700 kohm into a follower replica plus one diode, which holds the output at 0.70 to 1.04 V before ``ok`` over the rail and load (scratch runs with ``ok`` held low). A wider clamp diode lowered the output before ``ok`` to 0.70 V at slow_cold, where the level shifter could not flip at that ``ok`` and the output stuck. The shifter's NMOS are 20/1 um against 0.3/40 um loads, and it flips near 0.63 V at slow_cold.
+   A bare PMOS pre-bias with its gate at 0 follows the rail, and the output before ``ok`` reached 1.18 V at 3.2 V. The pre-bias runs through an rhigh resistor into a follower replica plus one diode, which bounds the output before ``ok`` over the rail and load. A wider clamp diode lowered the output before ``ok`` to 0.70 V at slow_cold, where the level shifter could not flip at that ``ok`` and the output stuck. The shifter's NMOS are 20/1 um against 0.3/40 um loads, and it flips near 0.63 V at slow_cold.
 
 Pre-bias level against the headroom replica
    At ss and -20 C the rail leaves little across the pre-bias resistor, and 128 um of rhigh passed 0.9 uA, which held the output at 0.76 V before ``ok`` with the bench's 20 uA. The headroom replica lets ``ok`` rise only above 0.740 to 0.768 V at slow_cold (8 samples, reference deck with the supply falling over 1.5 ms), and in the startup deck with mismatch at slow_cold ``ok`` never rose in 3 of 8 seeds, the output sitting at 0.76 V. The resistor is 91 um (about 300 kohm at tt): 1.25 uA at slow_cold and 8.2 uA at fast_hot before ``ok``, which puts the output at 0.80 V before ``ok`` at slow_cold, and all 8 seeds start in 59 to 63 us (scratch copies of the startup deck).

@@ -1,3 +1,5 @@
+`timescale 1ns / 1ps
+
 module por_sync (
     input  logic clk,
     input  logic por_ok,

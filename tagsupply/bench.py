@@ -1,3 +1,5 @@
+from pathlib import Path
+
 from tagsupply import spice
 
 TARGET_V = 0.85
@@ -6,6 +8,8 @@ CLOCK_HZ = 2.56e6
 CLOCK_PERIOD = 1 / CLOCK_HZ
 CLOCK_OHMS = 1e3
 CLOCK_EDGE = 1e-9
+
+SYNC_RTL = Path(__file__).resolve().parents[1] / "build/logic/por_sync.vvp"
 
 # rst_n and the logic are judged only above this output: below it, at slow cold, every node of the
 # cells sits at a ratio of leakages (lv threshold up to 0.55 V) and is no logic level
@@ -33,9 +37,10 @@ xcap vout 0 out_cap
 
 
 def reset(clock="clock"):
-    """Window comparator and synchroniser, both run from the output."""
-    return f"""xcomparator vout vref fb_uv fb_ov ib_por ok por_ok 0 por_cmp
-xsync {clock} por_ok rst_n vout 0 por_sync"""
+    """Window comparator as transistors and synchroniser as its RTL, both run from the output."""
+    return f"""{spice.includes("benches/reset_rtl.spice")}
+xreset vout vref fb_uv fb_ov ib_por ok {clock} rst_n 0 reset_rtl
+.model sync_rtl d_cosim simulation="ivlng" sim_args=["{SYNC_RTL}"]"""
 
 
 def clock(node="clock"):

@@ -3,7 +3,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from tagsupply import core, spice
+from tagsupply import bench, core, spice
 
 TRIM_DBM = 0
 TRIM_TEMPERATURE_C = 27
@@ -29,28 +29,32 @@ def bit_parameters():
     return "\n".join(f".param bit{bit}={{floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)})}}" for bit in range(BITS))
 
 
-def supply_body(rail_v, code, temp_c, load_a=LOAD_A, control=None):
+def supply_body(rail_v, code, temp_c, load_a=LOAD_A, control=None, reset=False):
     """The supply side fed from a held rail, trim code and load as parameters.
 
     Every run of one die uses this text with other .param and .temp values only, so that the
     mismatch drawn from the seed is the same die. The default analysis lets the supply settle
-    from a start near its regulated state and prints the output at two times.
+    from a start near its regulated state and prints the output at two times. With reset, the
+    window comparator takes the reference's reset bias and the synchroniser runs on the bench clock;
+    both follow the supply's instances, so the die stays the same.
     """
     trims = " ".join(f"trim{bit}" for bit in reversed(range(BITS)))
     drivers = "\n".join(f"etrim{bit} trim{bit} 0 vout 0 {{bit{bit}}}" for bit in range(BITS))
     analysis = control or SETTLE
+    reset_bias = "ib_por" if reset else "vout"
+    reset_parts = f"\n* reset\n{bench.reset()}\n{bench.clock()}\n" if reset else ""
     return f"""{spice.includes("spice/regulator.spice")}
 .param rail={rail_v:.6g} code={code:d} load={load_a:.6g}
 .temp {temp_c:g}
 {bit_parameters()}
 vrect vrect 0 {{rail}}
 iload vout 0 {{load}}
-xreference vout vref ib_ota vout ok 0 reference
+xreference vout vref ib_ota {reset_bias} ok 0 reference
 xladder vout fb fb_uv fb_ov {trims} 0 trim_ladder
 xregulator vrect vref fb ib_ota ok vout 0 regulator
 xcap vout 0 out_cap
 {drivers}
-
+{reset_parts}
 * The operating point has a second solution with the reference off and the sink pulling the output
 * below ground, and Newton finds it from some rails and codes. The transient's initial solution holds
 * these levels instead, and the supply settles from there.
