@@ -18,6 +18,12 @@ Limiter leakage at fast hot
 Carrier-on overshoot at 7 dBm
    On the carrier-on edge at 7 dBm the rail rises faster than the sensing stack can charge the shunt's gate, and without help it overshot to 3.26 V slow cold. A 0.25 pF capacitor from the rail to the shunt gate clamps the edge within about 3 us. A larger one (0.5 pF) slows the rail's rise past 5 us.
 
+Limiter knee against the resistor's spread
+   A knee set by the sensing stack's current into an rhigh resistor follows the resistor's spread (1020 to 1700 ohm/sq between its corners), since the stack devices run near their zero temperature coefficient, where their voltage moves about 0.16 V per e-fold of current. With that resistor driving a 500 um NMOS shunt, whose 1 uA and 1 mA points lay 0.45 to 0.7 V apart, the limiter drew 3.35 uA at 2.1 V with ff devices, 70 C and worst-case passives, and clamped 1 mA at 3.30 V with ss devices, -20 C and best-case passives. The sense resistor drives a common-source hv NMOS stage with an rhigh load, and the stage's drain pulls the gate of a 20 um hv PMOS shunt. Its gain takes the limiter from 1 uA to 1 mA within 0.07 to 0.15 V, which leaves room for the resistor's spread: 0.26 uA at 2.1 V and 1 mA at 3.08 V at those crossings (limiter_leak decks, extracted). The knee still moves about 0.25 V between the resistor's corners. Knees set by device ratios alone lacked the gain (scratch sweeps of the limiter, schematic): the stack into a diode-connected NMOS that the shunt mirrors spans 1.02 V from 1 uA to 1 mA at slow_cold, and a stack current compared on a high-impedance node with a long PMOS from the rail spans 0.66 V at tt. An rppd sense resistor, with about half of rhigh's spread, loses the temperature slope that holds the rhigh knee up when hot, and the spread from the leaky crossing's knee to the other crossing's 1 mA point stayed at 0.90 V against 0.93 V.
+
+Ringing of the amplified limiter
+   Without a kick capacitor the stage and the shunt rang after carrier-on at 7 dBm (98 mV peak to peak on the rail at 3 us, slow_cold), and the rail overshot to 3.24 V with ss devices, -20 C and best-case passives (scratch runs of the schematic core from zero). The 0.25 pF kick goes from the rail to the sense node, where it lifts the stage on the edge and damps the loop, and the same run peaks at 3.06 V. A 0.1 pF kick still overshot to 3.10 V.
+
 Rail at -6 dBm slow cold
    The pump diodes are 40 um wide. With 20 um the slow cold rail at -6 dBm and 24 uA is 1.80 V, with 40 um 2.00 V, and 60 um adds only 60 mV more.
 
@@ -164,11 +170,14 @@ Each block's shortest bench ran once outside CI at the crossings of the specific
    * - reference, reference bench (nominal sample, schematic)
      - ff, 70 C, worst-case passives
      - spread 1.90%, drift 0.42%, 0.409 uA, line 0.25 %/V, ``ib_ota`` 11.1 nA
-   * - core, core bench (extracted)
+   * - core, core bench's runs from zero and from the settled rail at 7 dBm (extracted)
      - ss, -20 C, best-case passives
-     - highest rail at 7 dBm 3.189 V against 3.2 V, -4 dBm rail 2.947 V, lowest well -0.150 V
+     - highest rail at 7 dBm 3.054 V against 3.2 V, lowest well -0.150 V
    * - limiter, limiter_leak deck (extracted core)
      - ff, 70 C, worst-case passives
-     - 3.35 uA at 2.1 V against 1 uA, knee (1 uA) at 1.99 V
+     - 0.258 uA at 2.1 V against 1 uA, knee (1 uA) at 2.201 V, 1 mA at 2.330 V
+   * - limiter, limiter_leak deck (extracted core)
+     - ss, -20 C, best-case passives
+     - 1 mA at 3.078 V against 3.2 V, knee (1 uA) at 3.000 V
 
-The limiter misses its leakage row with worst-case resistors at fast hot, and its 7 dBm clamp comes within 11 mV of 3.2 V with best-case passives at slow cold. Its knee is set by the sensing stack's current into an rhigh resistor, so the resistor's spread moves the knee against the transistors' spread. Both cases are listed in ``signoff/pending`` (``limiter_passive_crossing``).
+The limiter holds its rows at both passive crossings. With the first limiter, whose resistor drove an NMOS shunt directly, the same runs gave 3.35 uA at 2.1 V (knee at 1.99 V) and a 7 dBm rail of 3.189 V. The knee still moves about 0.25 V between the resistor's corners, and the limiter's gain stage keeps the 1 mA point within 0.15 V of it, as the note on the limiter knee explains. The held-rail search for the -4 dBm rail was not run at the crossing.

@@ -40,11 +40,12 @@ proc device {name args} {
 set clamp [device clamp sg13g2::sg13_hv_nmos clamp w 5 l 0.45 nf 8 guard 1 topc 1 botc 0 set_y_to_guard 1.0]
 set peak [device peak sg13g2::sg13_hv_pmos peak w 5 l 0.4 nf 8 guard 1 topc 1 botc 0 set_y_to_guard 1.0]
 set sense [device sense sg13g2::sg13_hv_pmos sense w 1 l 6 nf 1 guard 1 topc 1 botc 0 set_y_to_guard 1.0]
-set shunt [device shunt sg13g2::sg13_hv_nmos shunt w 10 l 0.5 nf 50 guard 1 topc 1 botc 1 set_y_to_guard 1.0]
+set shunt [device shunt sg13g2::sg13_hv_pmos shunt w 10 l 0.5 nf 2 guard 1 topc 1 botc 0 set_y_to_guard 1.0]
+set stage [device stage sg13g2::sg13_hv_nmos stage w 5 l 1 nf 2 guard 1 topc 1 botc 0 set_y_to_guard 1.0]
 set plate [device plate sg13g2::cap_cmim plate w 36.5 l 36.5 wmax 75 lmax 75]
 set reservoir [device reservoir sg13g2::cap_cmim reservoir w 64.5 l 64.5 wmax 75 lmax 75]
 set kick [device kick sg13g2::cap_cmim kick w 12.9 l 12.9 wmax 75 lmax 75]
-set segment [device segment sg13g2::rhigh segment w 0.5 l 50.75 bar 0 guard 0]
+set segment [device segment sg13g2::rhigh segment w 0.5 l 56 bar 0 guard 0]
 
 load core -silent
 
@@ -131,7 +132,8 @@ proc tap {cx y direction} {
 set clampshape {0.83 8 -2.565 2.375 2.48 3.695}
 set peakshape {0.78 8 -2.46 2.27 2.48 3.695}
 set senseshape {6.38 1 -0.565 0.375 0.48 1.695}
-set shuntshape {0.88 50 -4.97 4.97 5.075 6.29}
+set shuntshape {0.88 2 -5.065 4.875 4.98 6.195}
+set stageshape {1.38 2 -2.565 2.375 2.48 3.695}
 
 # rail capacitor: 4 by 4 plates, bottom plates one vss sheet on metal5, top plates joined on metal6
 set pitch 66.5
@@ -188,73 +190,85 @@ stack 2 277 3 5
 # last storage plate's top is vrect, joined to the reservoir
 rect metal6 232 262 248 320
 
-# limiter beside the reservoir: shunt at the bottom, sensing stack beside it, resistor above
-set sx 302
-place $shunt $sx 20
-set s [fingers $sx 20 {*}$shuntshape source 0]
+# limiter beside the reservoir: shunt and stage at the bottom, sensing stack above them, resistors and kick plate above that
+place $shunt 287 20
+set s [fingers 287 20 {*}$shuntshape source 0]
 set shuntgate [lindex $s 2]
+place $stage 297 20
+set t [fingers 297 20 {*}$stageshape source 0]
+set stagegate [lindex $t 2]
 
-# the bottom gate pads, strapped as the top ones are
-rect metal2 [lindex $shuntgate 0] [expr {20 - 5.5}] [lindex $shuntgate 2] [expr {20 - 5.2}]
+# vrect on metal6 from the reservoir into the shunt's source
+stack 287 19 3 6
+rect metal6 260 18.1 346 25.5
 
-# shunt gate strap on metal3
-rect metal3 [lindex $shuntgate 0] [expr {[lindex $shuntgate 1] - 0.05}] [lindex $shuntgate 2] [expr {[lindex $shuntgate 3] + 0.05}]
-for {set x [expr {[lindex $shuntgate 0] + 1}]} {$x < [lindex $shuntgate 2] - 1} {set x [expr {$x + 4}]} {
-    rect via2 [expr {$x - 0.15}] [expr {[lindex $shuntgate 1] + 0.1}] [expr {$x + 0.15}] [expr {[lindex $shuntgate 3] - 0.1}]
-}
-
-# shunt drain to vrect past the gate strap's end, shunt source to vss
-rect metal3 276 21 280 24.5
-stack 277.5 22.75 3 6
-rect metal6 260 20 279 25.5
-rect metal3 276 14 280 19
+# vss on metal5 from the reservoir to the stage's source, and on metal3 to the shunt's drain
+rect metal5 260 14.5 297.9 17.5
+stack 297 16.5 3 5
+rect metal3 276 21 286 23
+rect metal3 276 14 280 23
 stack 277.5 16 3 5
-rect metal5 260 14.5 279 17.5
 
-# sensing stack: upper device from vrect, lower device into the gate node
-place $sense [expr {$sx - 8}] 36
-place $sense [expr {$sx + 8}] 36
-fingers [expr {$sx - 8}] 36 {*}$senseshape source
-fingers [expr {$sx + 8}] 36 {*}$senseshape source
+# sensing stack: upper device from vrect, lower device into the sense node
+place $sense 294 36
+place $sense 310 36
+fingers 294 36 {*}$senseshape source
+fingers 310 36 {*}$senseshape source
 
 # stack node: upper drain to lower source over the pair
 rect metal3 290.5 36 291.5 40
 rect metal3 290.5 39 313.5 40
 rect metal3 312.9 35.5 313.5 40
 
-# vrect into the upper source, on metal4 across the gate strap
-stack 297.2 35 3 4
-stack 297.2 22.5 3 4
-rect metal4 296.8 22 297.6 35.5
+# vrect down into the upper source
+stack 296.5 34.5 3 6
+rect metal6 295.6 18.1 297.4 35.4
 
-# gate node: lower drain, shunt gate (reached past the drain strap's end), resistor, kick plate
-rect metal2 [lindex $shuntgate 2] [lindex $shuntgate 1] 327 [lindex $shuntgate 3]
-rect metal3 [lindex $shuntgate 2] [expr {[lindex $shuntgate 1] - 0.05}] 327 [expr {[lindex $shuntgate 3] + 0.05}]
-rect via2 325.2 [expr {[lindex $shuntgate 1] + 0.1}] 326.8 [expr {[lindex $shuntgate 3] - 0.1}]
-stack 326 25.4 3 4 0.4
+# sense node: lower drain, sense resistor, kick plate and the stage's gate
 stack 307 36.2 3 4 0.4
-rect metal4 306.6 35.8 326.4 36.6
-rect metal4 325.6 25 326.4 42.4
-rect metal4 284.6 41.6 326.4 42.4
+rect metal4 306.6 35.8 307.4 42.4
+rect metal4 284.6 41.6 307.4 42.4
+rect metal2 [lindex $stagegate 2] [lindex $stagegate 1] 300.35 [lindex $stagegate 3]
+stack 300 22.8 2 4 0.4
+rect metal4 299.6 22.45 300.4 42.4
 
-# resistor: eight segments in series, both ends at the bottom
-set rx 285
-for {set i 0} {$i < 8} {incr i} {
-    place $segment [expr {$rx + 4 * $i}] 72
+# drive node: the stage's drains, the shunt's gate and the load resistor
+rect metal2 [lindex $shuntgate 2] [lindex $shuntgate 1] 290.85 [lindex $shuntgate 3]
+stack 290.5 25.3 2 3 0.4
+rect metal3 290.15 24.95 297 25.65
+rect metal3 295.5 22 296.5 25.65
+
+# sense resistor beside the stack, from the sense node to vss; load resistor above the kick plate, from the
+# drive node to vrect; each a chain of segments whose ends are both at the bottom
+proc resistor {x0 y count} {
+    global segment
+    for {set i 0} {$i < $count} {incr i} {
+        place $segment [expr {$x0 + 4 * $i}] [expr {$y + 28.425}]
+    }
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set jump [expr {$i % 2 == 0 ? $y + 56.48 : $y}]
+        rect metal2 [expr {$x0 + 4 * $i - 0.18}] $jump [expr {$x0 + 4 * $i + 4.18}] [expr {$jump + 0.37}]
+    }
+    foreach x [list $x0 [expr {$x0 + 4 * ($count - 1)}]] {
+        rect metal2 [expr {$x - 0.3}] [expr {$y - 0.8}] [expr {$x + 0.3}] [expr {$y + 0.4}]
+    }
+    return [expr {$x0 + 4 * ($count - 1)}]
 }
-for {set i 0} {$i < 7} {incr i} {
-    set y [expr {$i % 2 == 0 ? 97.43 : 46.2}]
-    rect metal2 [expr {$rx + 4 * $i - 0.18}] $y [expr {$rx + 4 * $i + 4.18}] [expr {$y + 0.37}]
-}
-rect metal2 [expr {$rx - 0.3}] 45.4 [expr {$rx + 0.3}] 46.6
-stack $rx 45.2 2 4 0.4
-rect metal4 [expr {$rx - 0.4}] 41.6 [expr {$rx + 0.4}] 45.6
-set rend [expr {$rx + 28}]
-rect metal2 [expr {$rend - 0.3}] 45.4 [expr {$rend + 0.3}] 46.6
+set rend [resistor 285 46.2 8]
+stack 285 45.2 2 4 0.4
+rect metal4 284.6 41.6 285.4 45.6
 stack $rend 45.2 2 5 0.4
 rect metal5 260 44.3 [expr {$rend + 0.9}] 46.1
+set lend [resistor 285 140 16]
+stack 285 139 2 3 0.4
+rect metal3 281 138.65 285.35 139.35
+rect metal3 281 27.5 281.7 139.35
+rect metal3 281 27.5 290.85 28.2
+rect metal3 290.15 24.95 290.85 28.2
+stack $lend 139 2 6
+rect metal6 [expr {$lend - 1}] 18.1 [expr {$lend + 1}] 140
 
-# kick plate from vrect to the gate, on the reservoir's side
+# kick plate from vrect to the sense node, on the reservoir's side
 place $kick 300 120
 rect metal6 262 117 296 123
 rect metal5 299 106 301 114
