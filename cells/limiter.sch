@@ -53,7 +53,7 @@ m=1
 b=0
 body=vss
 spiceprefix=X}
-T {sense resistor, about 0.5 uA of stack current at the stage's turn-on;
+T {sense resistor, about 0.4 uA of stack current at the 1 uA knee (tt);
 448 um puts the knee at 2.20 V with ff, 70 C and worst-case passives} -400 40 0 0 0.2 0.2 {}
 N 20 80 20 160 {lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 100 -60 0 0 {name=C1

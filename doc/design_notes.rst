@@ -173,6 +173,9 @@ Each block's shortest bench ran once outside CI at the crossings of the specific
    * - core, core bench's runs from zero and from the settled rail at 7 dBm (extracted)
      - ss, -20 C, best-case passives
      - highest rail at 7 dBm 3.054 V against 3.2 V, lowest well -0.150 V
+   * - core, core bench's runs from zero and from the settled rail at 7 dBm (extracted)
+     - ff, 70 C, worst-case passives
+     - 7 dBm rail 2.277 to 2.322 V, above the 2.1 V floor, lowest well -0.099 V
    * - limiter, limiter_leak deck (extracted core)
      - ff, 70 C, worst-case passives
      - 0.258 uA at 2.1 V against 1 uA, knee (1 uA) at 2.201 V, 1 mA at 2.330 V
@@ -180,4 +183,4 @@ Each block's shortest bench ran once outside CI at the crossings of the specific
      - ss, -20 C, best-case passives
      - 1 mA at 3.078 V against 3.2 V, knee (1 uA) at 3.000 V
 
-The limiter holds its rows at both passive crossings. With the first limiter, whose resistor drove an NMOS shunt directly, the same runs gave 3.35 uA at 2.1 V (knee at 1.99 V) and a 7 dBm rail of 3.189 V. The knee still moves about 0.25 V between the resistor's corners, and the limiter's gain stage keeps the 1 mA point within 0.15 V of it, as the note on the limiter knee explains. The held-rail search for the -4 dBm rail was not run at the crossing.
+The limiter holds its rows at both passive crossings. With the first limiter, whose resistor drove an NMOS shunt directly, the same runs gave 3.35 uA at 2.1 V (knee at 1.99 V) and a 7 dBm rail of 3.189 V. The knee still moves about 0.25 V between the resistor's corners, and the limiter's gain stage keeps the 1 mA point within 0.15 V of it, as the note on the limiter knee explains. The held-rail runs at -4 and 0 dBm (the settled rails and their wells) were not run at either crossing.
