@@ -13,10 +13,10 @@ Peak diode wells
    An hv PMOS diode whose n-well sits on its source has its drain junction forward-biased by the whole blocking swing, which took 250 uA from a rail held at its settled level. The peak diode's well is on its cathode (gate and drain), which also lowers its threshold while it conducts. A well on the pump node stops the pump altogether, and the core bench then reads the wells from a run at 2.1 V so that the fault still prints its figure.
 
 Limiter leakage at fast hot
-   Short sensing devices leak through the limiter at the bottom of the rail range (a 1 um by 3 um stack drew 8.8 uA at 2.1 V fast hot). The stack devices are 6 um long, which gives 0.68 uA at 2.1 V fast hot and still clamps at 2.98 V slow cold.
+   Short sensing devices leak through the limiter at the bottom of the rail range (a 1 um by 3 um stack drew 8.8 uA at 2.1 V fast hot). The stack devices are 6 um long.
 
 Carrier-on overshoot at 7 dBm
-   On the carrier-on edge at 7 dBm the rail rises faster than the sensing stack can charge the shunt's gate, and without help it overshot to 3.26 V slow cold. A 0.25 pF capacitor from the rail to the shunt gate clamps the edge within about 3 us. A larger one (0.5 pF) slows the rail's rise past 5 us.
+   On the carrier-on edge at 7 dBm the rail rises faster than the sensing stack can charge the shunt's gate, and without help it overshot to 3.26 V slow cold. A kick capacitor from the rail lifts the limiter on the edge (see the ringing note below).
 
 Limiter knee against the resistor's spread
    A knee set by the sensing stack's current into an rhigh resistor follows the resistor's spread (1020 to 1700 ohm/sq between its corners), since the stack devices run near their zero temperature coefficient, where their voltage moves about 0.16 V per e-fold of current. With that resistor driving a 500 um NMOS shunt, whose 1 uA and 1 mA points lay 0.45 to 0.7 V apart, the limiter drew 3.35 uA at 2.1 V with ff devices, 70 C and worst-case passives, and clamped 1 mA at 3.30 V with ss devices, -20 C and best-case passives. The sense resistor drives a common-source hv NMOS stage with an rhigh load, and the stage's drain pulls the gate of a 20 um hv PMOS shunt. Its gain takes the limiter from 1 uA to 1 mA within 0.07 to 0.15 V, which leaves room for the resistor's spread: 0.26 uA at 2.1 V and 1 mA at 3.08 V at those crossings (limiter_leak decks, extracted). The knee still moves about 0.25 V between the resistor's corners. Knees set by device ratios alone lacked the gain (scratch sweeps of the limiter, schematic): the stack into a diode-connected NMOS that the shunt mirrors spans 1.02 V from 1 uA to 1 mA at slow_cold, and a stack current compared on a high-impedance node with a long PMOS from the rail spans 0.66 V at tt. An rppd sense resistor, with about half of rhigh's spread, loses the temperature slope that holds the rhigh knee up when hot, and the spread from the leaky crossing's knee to the other crossing's 1 mA point stayed at 0.90 V against 0.93 V.
@@ -157,7 +157,11 @@ Whole-chain operating point
    The operating point of the whole chain does not converge with the reset comparator's hysteresis, ``por_sync`` and the logic load present, and ngspice then falls back to a transient start from zero. The chain solves the supply side alone on the held rail first and holds its nodes at that solution while the operating point of the rest is found.
 
 Time step collapse in the reset parts
-   Transients that carry ``por_cmp`` and ``por_sync`` on the regulated output stop with "timestep too small" as the reset switches, with the time step cut to 1e-19 s. The node that the message names (``vrect``, ``vout``, ``xreference.vn`` or ``clock``) is not where the trouble lies. In every stop that was traced, a comparator output node that a few tens of nA drive (``bad_uv`` or ``bad_ov``) was falling through the window gate's threshold over 100 to 300 ns, or the flip-flops' reset was rising as slowly. The startup deck with the reset parts stops at tt (81.1 us), fast_hot (59.8 us) and slow_cold (175.8 us), and the quiescent deck at tt (9.1 us). Isolated, a flip-flop whose reset rises over 30 ns to 1 us with the clock running stops in 13 of 24 runs, and in none of 30 when a kit buffer drives its reset from the same ramp. A lone inverter, NOR gate, Schmitt trigger or latch driven from a stiff slow ramp runs through (24 runs), while a Schmitt trigger driving the flip-flop's reset stops in 11 of 16. None of the circuit changes tried in the startup deck at the three corners cures every corner: two more output inverters, 100 fF on the comparator outputs, no hysteresis, a buffered hysteresis switch, ten times the second stages' sink current, or combinations of these (each ran through at one or two corners and stopped at another). Neither do the simulator settings: maximum steps of 2 and 10 ns, abstol 1e-10, the trapezoidal method, first-order gear, KLU, gmin, chgtol or pivtol. rshunt 1e9 moves the stop later, and trtol 1 runs the tt start-up through (release at 54.2 us) but stops at slow_cold and in the quiescent deck. The startup, quiescent and load-step benches therefore leave the reset parts out, and the ramp bench for the reset row stops. This stays open in ``signoff/pending``.
+   Slow transients that carry ``por_cmp`` and the gates of ``por_sync`` on the regulated output stop with "timestep too small", the step cut to 2.5e-20 s, at the moment a window comparator output crosses the window gate's threshold. The stop is a Newton failure that ten times the iteration limit (itl4 100), reltol 1e-3 or vntol 10 uV do not move, and the node that the message names is only the first one in the matrix that fails the convergence test: with the reset instances placed first in the deck it names ``ib_por`` instead of ``xreference.p``. The ramp deck of tt sample 1 stops at 149.6 us every time. It stops with the clock held low as well (149.7 us), and with a single flip-flop whose reset pin is on ``por_ok`` (129.5 us), but runs through when ``por_ok`` drives an inverter or 30 fF instead, when the four flip-flops' reset pins are held by a source (in reset or released), and with 20 fF more on ``bad_ov`` (scratch copies of the ramp deck with the clock held). A kit buffer between ``por_ok`` and the reset pins, or a kit NOR gate for the window, does not help. The trouble needs the flip-flops' reset pins on the comparator's output and moves with any small change of the netlist, so no circuit change was found that holds at every corner, nor any simulator setting short of trtol 1, which ngspice also sets whenever an XSPICE device is present and which ran the tt ramp through in 8.1 minutes against 4.0 with the RTL.
+   The ramp, startup and load-step benches therefore run ``por_sync`` as its RTL in Icarus through ngspice's d_cosim (``benches/reset_rtl.spice``), with ``por_cmp`` as transistors. Its inputs switch at half the output, ``rst_n`` swings to the output, and the flip-flops' input capacitance stays on ``por_ok`` (24 fF) and the clock (15 fF). The ramp bench then runs all four tt samples in 4.6 minutes. The quiescent deck keeps the gates of ``por_sync``, since its clock is stopped and nothing in it switches once settled, and the chain keeps them at the carrier's time step, where they run through.
+
+Push on a falling rail
+   The push's sense reference is the replica's mirror voltage held on a capacitor to ``vss``, so that it powers up with the push off. When the rail falls at 0.02 to 0.05 V/us (the ramp bench's slow ramp and carrier loss), the held gate lags the rail, the sense current fades and the push fires, lifting the output by 16 mV/us to 0.913 to 0.919 V before the rail is too low for it (tt, 4 samples). With the capacitor to ``vrect`` instead, the held gate follows the rail and the carrier-loss run stays within 3.4%, but at power-up the held gate starts at the rail and the push holds the output near 0.90 V for some 30 us; a 1.1 pF capacitor to ``vrect`` (about 2 us) leaves only a bump to 0.89 V before ``ok`` but lets the 10 to 50 uA dip reach 30.8 mV and reset the logic, and a switch across the filter resistor until ``ok`` latches the push on during the pre-bias (0.895 V before ``ok``, settled at 100.5 us; scratch and ``signoff sim`` runs at tt). The capacitor stays on ``vss``, and the high comparator, which had a tenth of the low one's current, has the same 24-unit tail and three-unit output sink, so that the window asserts while the output rises. Its assertion still lags the high trip, as the ladder's taps follow a rising output late (``fb_ov`` rose 1.5% while the output rose 3.9%): the slow ramp asserts at 3.8 to 4.2% and carrier loss at 4.8 to 5.4% above 0.85 V (tt, 4 samples).
 
 Crossings
 ---------
