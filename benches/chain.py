@@ -8,10 +8,15 @@ from tagsupply import bench, core, spice, trimming
 
 TARGET = bench.TARGET_V
 CLOCK_PERIOD = bench.CLOCK_PERIOD
-CYCLES = 4
 SETTLING_CYCLES = 1
+MEAN_CYCLES = 2
 SINK = 10e-6
 LOGIC = 10e-6
+
+# por_sync releases rst_n on the fourth clock edge, so rst_n is read a twentieth of a cycle after
+# that edge, and the run ends as long again after the reading
+FIRST_EDGE = bench.CLOCK_START
+RELEASE_EDGES = 4
 
 # the supply's instances in the trim deck and in tag_supply
 INSTANCES = {"xreference": "xreference", "xladder": "xladder", "xregulator": "xregulator", "xcap": "xout"}
@@ -37,8 +42,10 @@ def settled_nodes(rail, code, temperature):
 
 
 def deck(pin_dbm, rail, code, held):
-    stop = CYCLES * CLOCK_PERIOD
-    settled = SETTLING_CYCLES * CLOCK_PERIOD
+    released = f"{FIRST_EDGE + (RELEASE_EDGES - 1 + 0.05) * CLOCK_PERIOD:.6g}"
+    stop = f"{FIRST_EDGE + (RELEASE_EDGES - 1 + 0.1) * CLOCK_PERIOD:.6g}"
+    settled = f"{SETTLING_CYCLES * CLOCK_PERIOD:.6g}"
+    averaged = f"{(SETTLING_CYCLES + MEAN_CYCLES) * CLOCK_PERIOD:.6g}"
     return f"""{spice.includes("spice/regulator.spice", "spice/tag_supply.spice", "benches/logic_load.spice")}
 
 * carrier
@@ -59,7 +66,8 @@ isink vout 0 dc {SINK}
 {held}
 
 * reltol 1e-3 halves the run time and moved the mean output by under 0.1 mV in a 200 ns trial
-.options reltol=1e-3
+* Gear damps the L-match at 50 ps a step and starves the rail, so the chain integrates trapezoidally.
+.options reltol=1e-3 method=trap
 
 .control
 save v(vout) v(vrect) v(rst_n)
@@ -68,8 +76,8 @@ meas tran vout_high max v(vout) from={settled} to={stop}
 meas tran vout_low min v(vout) from={settled} to={stop}
 meas tran vrect_high max v(vrect) from={settled} to={stop}
 meas tran vrect_low min v(vrect) from={settled} to={stop}
-meas tran reset_end find v(rst_n) at={stop}
-meas tran vout_mean avg v(vout) from={settled} to={stop}
+meas tran reset_end find v(rst_n) at={released}
+meas tran vout_mean avg v(vout) from={settled} to={averaged}
 print vout_high vout_low vrect_high vrect_low reset_end vout_mean
 .endc
 """

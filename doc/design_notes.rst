@@ -141,6 +141,9 @@ Whole-chain operating point
 Time step collapse in the reset parts
    Transients that carry ``por_cmp`` and ``por_sync`` on the regulated output stop with "timestep too small" as the reset switches, with the time step cut to 1e-19 s. The node that the message names (``vrect``, ``vout``, ``xreference.vn`` or ``clock``) is not where the trouble lies. In every stop that was traced, a comparator output node that a few tens of nA drive (``bad_uv`` or ``bad_ov``) was falling through the window gate's threshold over 100 to 300 ns, or the flip-flops' reset was rising as slowly. The startup deck with the reset parts stops at tt (81.1 us), fast_hot (59.8 us) and slow_cold (175.8 us), and the quiescent deck at tt (9.1 us). Isolated, a flip-flop whose reset rises over 30 ns to 1 us with the clock running stops in 13 of 24 runs, and in none of 30 when a kit buffer drives its reset from the same ramp. A lone inverter, NOR gate, Schmitt trigger or latch driven from a stiff slow ramp runs through (24 runs), while a Schmitt trigger driving the flip-flop's reset stops in 11 of 16. None of the circuit changes tried in the startup deck at the three corners cures every corner: two more output inverters, 100 fF on the comparator outputs, no hysteresis, a buffered hysteresis switch, ten times the second stages' sink current, or combinations of these (each ran through at one or two corners and stopped at another). Neither do the simulator settings: maximum steps of 2 and 10 ns, abstol 1e-10, the trapezoidal method, first-order gear, KLU, gmin, chgtol or pivtol. rshunt 1e9 moves the stop later, and trtol 1 runs the tt start-up through (release at 54.2 us) but stops at slow_cold and in the quiescent deck. The startup, quiescent and load-step benches therefore leave the reset parts out, and the ramp bench for the reset row stops. This stays open in ``signoff/pending``.
 
+Chain run time
+   A step of the chain evaluates about 450 MOS, and the logic load sets 38% of its cost, the reset parts 28% and the supply with the core 25% (0.08 us trials at tt and 7 dBm, one part left out at a time). The ladder's six switches are a small part of the last share, so a ladder with fewer switches saves nothing here. Gear at the chain's 50 ps step damps the L-match, which then delivers less than in the held-rail runs at 22 ps: over the window the -4 dBm rail fell from its settled 2.619 V to 2.593 V at tt and from 2.787 V to 2.738 V at slow_cold, and at 7 dBm one step in five was rejected. The chain integrates trapezoidally at the same step, which holds the -4 dBm rail at 2.612 to 2.615 V and 2.781 to 2.784 V and takes 28% fewer iterations at 7 dBm (0.4 us trials, tt). At tt and -4 dBm a gear run at 20 ps agrees with it within 0.02 mV on the output and 0.3 mV on the rail, where gear at 50 ps reads the output 0.5 mV and the rail 18 mV low (scratch copies of the chain deck). Before the first clock edge the idle logic lets the output rise against a supply settled for the loaded average, so the first edge comes at 20 ns, and the run ends shortly after the fourth edge, where ``por_sync`` releases ``rst_n`` (1.2 ns after it at tt). The transient of the longest run, 7 dBm at fast_hot, takes 108694 iterations instead of 204670 (25601 steps and 2131 rejected instead of 42965 and 12554), and 4.5 minutes instead of 9.5 with both run side by side.
+
 Crossings
 ---------
 

@@ -7,6 +7,10 @@ CLOCK_PERIOD = 1 / CLOCK_HZ
 CLOCK_OHMS = 1e3
 CLOCK_EDGE = 1e-9
 
+# Before the first rising edge the idle logic lets a supply settled for the loaded average lift the
+# output, so the edge comes early.
+CLOCK_START = 20e-9
+
 # rst_n and the logic are judged only above this output: below it, at slow cold, every node of the
 # cells sits at a ratio of leakages (lv threshold up to 0.55 V) and is no logic level
 LOGIC_FLOOR_V = 0.45
@@ -41,5 +45,5 @@ xsync {clock} por_ok rst_n vout 0 por_sync"""
 def clock(node="clock"):
     """The bench clock: 2.56 MHz at the output's nominal level, 1 ns edges, through 1 kohm."""
     high = CLOCK_PERIOD / 2 - CLOCK_EDGE
-    return f"""vclock {node}_source 0 pulse(0 {TARGET_V} 100n {CLOCK_EDGE:g} {CLOCK_EDGE:g} {high:.6g} {CLOCK_PERIOD:.6g})
+    return f"""vclock {node}_source 0 pulse(0 {TARGET_V} {CLOCK_START:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {high:.6g} {CLOCK_PERIOD:.6g})
 rclock {node}_source {node} {CLOCK_OHMS:g}"""
