@@ -9,6 +9,10 @@ CLOCK_PERIOD = 1 / CLOCK_HZ
 CLOCK_OHMS = 1e3
 CLOCK_EDGE = 1e-9
 
+# Before the first rising edge the idle logic lets a supply settled for the loaded average lift the
+# output, so the edge comes early.
+CLOCK_START = 20e-9
+
 SYNC_RTL = Path(__file__).resolve().parents[1] / "build/logic/por_sync.vvp"
 
 # rst_n and the logic are judged only above this output: below it, at slow cold, every node of the
@@ -46,5 +50,5 @@ xreset vout vref fb_uv fb_ov ib_por ok {clock} rst_n 0 reset_rtl
 def clock(node="clock"):
     """The bench clock: 2.56 MHz at the output's nominal level, 1 ns edges, through 1 kohm."""
     high = CLOCK_PERIOD / 2 - CLOCK_EDGE
-    return f"""vclock {node}_source 0 pulse(0 {TARGET_V} 100n {CLOCK_EDGE:g} {CLOCK_EDGE:g} {high:.6g} {CLOCK_PERIOD:.6g})
+    return f"""vclock {node}_source 0 pulse(0 {TARGET_V} {CLOCK_START:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {high:.6g} {CLOCK_PERIOD:.6g})
 rclock {node}_source {node} {CLOCK_OHMS:g}"""
