@@ -105,7 +105,7 @@ The first cut was read as a design review of its netlists, benches and waveforms
    * - 16
      - At slow cold a 0.34 uA pre-bias put ``ok`` at 80 us and settling at 122 us, and ``vref`` overshooting to 0.81 V after ``ok`` took the output to 1.18 V.
      - blocks startup; lv stress
-     - Pre-bias through 700 kohm into the replica clamp; ``ok`` waits for ``vref`` within about 5% of a copy delayed by 10 us.
+     - Pre-bias through an rhigh resistor into the replica clamp; ``ok`` waits for ``vref`` within about 5% of a copy delayed by about 4 us.
      - row startup; startup bench (peak before ``ok``, highest lv device voltage); ``reference_ok`` in ``signoff/pending``
    * - 17
      - The first pump stage's clamp well swung 0.68 V below ground at -4 dBm and 0.98 V at 7 dBm, and every stage's pump node swings about 1 V below ground at carrier-on.
@@ -116,24 +116,34 @@ The first cut was read as a design review of its netlists, benches and waveforms
      - A 10 to 50 uA step dipped 41 to 43 mV, past the reset's low trip, because the OTA lifts the gate at 20 to 35 mV/us whatever its tail.
      - the logic is reset on an allowed step
      - A push at the follower for the dip and a sink for the release, each set off by a detector replica against a held copy of its current.
-     - rows load_step and load_step_overshoot; ``load_step_reset`` in ``signoff/pending`` until the reset parts are in the bench
+     - rows load_step, load_step_overshoot and load_step_reset (the load-step bench carries the reset parts)
    * - 19
      - Tap rounding put the low trip 3.82 to 4.17% low, and the offsets, half a step and the drift brought it to 7.1%.
      - breaks the reset rule on many dice
      - Fixed window taps 3.0% below and 3.2% above ``fb`` at every code; OTA input pair near 150 um2 a device (3-sigma offset 0.72%).
-     - row reset_guard with 4 samples, open; ``reset_trip_budget`` in ``signoff/pending``
+     - row reset_guard with 4 samples (slow ramp assertion 3.7 to 4.3% low at the three corners)
    * - 20
      - The reset comparator stopped ngspice when it switched, so the ramp bench ran at a 5 ns step for 35 minutes a corner, and the other benches left the reset out.
      - reset unproven; CI time
-     - Traced to comparator outputs and flip-flop resets moving slowly through a gate's threshold; no circuit change tried cures every corner (design notes).
-     - ``reset_guard`` and ``quiescent_reset`` in ``signoff/pending``
+     - The stop needs the flip-flops' reset pins on the comparator's output; the slow transients run ``por_sync`` as its RTL through d_cosim beside ``por_cmp`` as transistors, and the quiescent deck keeps its gates with the clock stopped (design notes).
+     - rows reset_guard, startup, quiescent and load_step_reset, each with the reset parts
    * - 21
      - CI took 44 minutes on 8 cores, and a 7 dBm chain run took about 22 CPU minutes, so a loaded machine ran the chain past its 30-minute limit.
      - CI fails under load
-     - A series trim ladder of six switches, and held-rail decks for the trim point.
-     - CPU minutes of each bench, reported with each sign-off run
+     - A series trim ladder of six switches, held-rail decks for the trim point, and a chain run that integrates trapezoidally and ends after the fourth clock edge.
+     - CPU minutes of each bench, reported with each sign-off run; ``chain_run_time`` in ``signoff/pending``
    * - 22
      - The cells were grids of devices with a net label on every pin, written by scripts.
      - the schematics cannot be read
      - The cells drawn as schematics and edited directly.
      - read at review
+   * - 23
+     - When the rail falls at 0.02 to 0.05 V/us, the push's held sense reference lags the rail and the push lifts the output to 0.91 V, while the high comparator, on a tenth of the low one's current, asserted 2.7 us after its trip.
+     - output more than 5% high with the reset released
+     - The high comparator on the low one's current; the push's reference stays held to ``vss`` so that it powers up off (design notes).
+     - row reset_guard; ``carrier_loss_release`` in ``signoff/pending``
+   * - 24
+     - A resistor driving a 500 um NMOS shunt spans 0.45 to 0.7 V from 1 uA to 1 mA, so the rhigh spread moved the knee past limiter_leak (3.35 uA with ff devices, 70 C and worst-case passives).
+     - limiter leaks at the low rail
+     - A common-source hv NMOS stage between the sense resistor and a 20 um hv PMOS shunt, with the kick on the sense node; this departs from the architecture's limiter row.
+     - rows limiter_leak, limiter_clamp and vrect_7dbm; the crossings in the design notes
