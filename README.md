@@ -63,14 +63,14 @@ The model rows (reset_release, model_vout, model_agreement, vout_m6dbm) and the 
 | `layout/` | the Magic script that draws `core`, the mending of its rhigh layers and the script of its picture in `doc/` |
 | `tools/` | synthesis script, the Verilog-to-SPICE writer for `por_sync`, the merging of extracted fingers |
 | `tagsupply/` | Python: production trim, L-match design, core characteristic, die trim, ngspice runner |
-| `benches/` | ngspice decks and command benches, one for each bench of the sign-off configuration |
+| `benches/` | ngspice decks and command benches, one for each bench of the sign-off configuration, and the reset block that the slow transients share |
 | `signoff/` | the sign-off configurations (`tagsupply`, and `core` for the drawn core), the locked limits and the list of open items |
 | `tests/` | pytest tests; inputs written here are in `tests/cases/`, the planted faults' patches among them |
 | `doc/` | datasheet, design notes and the design review |
 
 ## Tools
 
-The project needs IHP SG13G2 0.3.0 under `PDK_ROOT`, xschem, Magic, KLayout's Python module, ngspice 45 with the kit's OSDI models, Yosys, Icarus Verilog, Python 3 and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the open list in `signoff/pending`.
+The project needs IHP SG13G2 0.3.0 under `PDK_ROOT`, xschem, Magic, KLayout's Python module, ngspice 45 with the kit's OSDI models and its d_cosim bridge to Icarus, Yosys, Icarus Verilog built with its simulation library, Python 3 and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the open list in `signoff/pending`.
 
 ## Use
 
