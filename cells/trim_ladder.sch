@@ -190,12 +190,12 @@ N 240 500 360 500 {lab=fb}
 N 240 470 240 500 {lab=fb}
 C {sg13g2_pr/cap_cmim.sym} 240 440 0 0 {name=CFF
 model=cap_cmim
-w=14u
-l=14u
+w=19u
+l=19u
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 240 410 0 0 {name=l15 sig_type=std_logic lab=top}
-T {0.29 pF across the string above fb adds a zero near 200 kHz to the loop, 54 deg at fast_hot and 10 uA, 49 deg without} 260 450 0 0 0.2 0.2 {}
+T {0.54 pF, as much as fb and the window taps carry to vss, so that a fast move of vout reaches the taps at the ladder's ratio} 260 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 560 0 0 {name=ROV
 model=rhigh
 w=0.5u
