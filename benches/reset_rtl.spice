@@ -1,6 +1,6 @@
-* por_cmp as transistors, por_sync as its RTL through d_cosim, for the slow transients
-* por_sync's gates on por_ok stop these transients with "timestep too small" (design notes). The deck
-* defines the model sync_rtl, a d_cosim of build/logic/por_sync.vvp, since only the deck knows the path.
+* por_sync's gates on por_ok stop the slow transients with "timestep too small" (design notes), so
+* they run its RTL. The deck defines the model sync_rtl, a d_cosim of build/logic/por_sync.vvp, since
+* only the deck knows the path.
 .subckt reset_rtl vout vref fb_uv fb_ov ib_por ok clock rst_n vss
 xcomparator vout vref fb_uv fb_ov ib_por ok por_ok vss por_cmp
 

@@ -164,7 +164,7 @@ Time step collapse in the reset parts
    The ramp, startup and load-step benches therefore run ``por_sync`` as its RTL in Icarus through ngspice's d_cosim (``benches/reset_rtl.spice``), with ``por_cmp`` as transistors. Its inputs switch at half the output, ``rst_n`` swings to the output, and the flip-flops' input capacitance stays on ``por_ok`` (24 fF) and the clock (15 fF). The ramp bench then runs all four tt samples in 4.6 minutes. The quiescent deck keeps the gates of ``por_sync``, since its clock is stopped and nothing in it switches once settled, and the chain keeps them at the carrier's time step, where they run through.
 
 Push on a falling rail
-   The push's sense reference is the replica's mirror voltage held on a capacitor to ``vss``, so that it powers up with the push off. When the rail falls at 0.02 to 0.05 V/us (the ramp bench's slow ramp and carrier loss), the held gate lags the rail, the sense current fades and the push fires, lifting the output by 16 mV/us to 0.913 to 0.919 V before the rail is too low for it (tt, 4 samples). With the capacitor to ``vrect`` instead, the held gate follows the rail and the carrier-loss run stays within 3.4%, but at power-up the held gate starts at the rail and the push holds the output near 0.90 V for some 30 us; a 1.1 pF capacitor to ``vrect`` (about 2 us) leaves only a bump to 0.89 V before ``ok`` but lets the 10 to 50 uA dip reach 30.8 mV and reset the logic, and a switch across the filter resistor until ``ok`` latches the push on during the pre-bias (0.895 V before ``ok``, settled at 100.5 us; scratch and ``signoff sim`` runs at tt). The capacitor stays on ``vss``, and the high comparator, which had a tenth of the low one's current, has the same 24-unit tail and three-unit output sink, so that the window asserts while the output rises. Its assertion still lags the high trip, as the ladder's taps follow a rising output late (``fb_ov`` rose 1.5% while the output rose 3.9%): the slow ramp asserts at 3.8 to 4.2% and carrier loss at 4.8 to 5.4% above 0.85 V (tt, 4 samples).
+   The push's sense reference is the replica's mirror voltage held on a capacitor to ``vss``, so that it powers up with the push off. When the rail falls at 0.02 to 0.05 V/us (the ramp bench's slow ramp and carrier loss), the held gate lags the rail, the sense current fades and the push fires, lifting the output by 16 mV/us to 0.913 to 0.919 V before the rail is too low for it (tt, 4 samples). With the capacitor to ``vrect`` instead, the held gate follows the rail and the carrier-loss run stays within 3.4%, but at power-up the held gate starts at the rail and the push holds the output near 0.90 V for some 30 us; a 1.1 pF capacitor to ``vrect`` (about 2 us) leaves only a bump to 0.89 V before ``ok`` but lets the 10 to 50 uA dip reach 30.8 mV and reset the logic, and a switch across the filter resistor until ``ok`` latches the push on during the pre-bias (0.895 V before ``ok``, settled at 100.5 us; scratch and ``signoff sim`` runs at tt). The capacitor stays on ``vss``, and the high comparator, which had a tenth of the low one's current, has the same 24-unit tail and three-unit output sink, so that the window asserts while the output rises. Its assertion still lags the high trip while the output rises, as the tap lag note below explains.
 
 Chain run time
    A step of the chain evaluates about 450 MOS, and the logic load sets 38% of its cost, the reset parts 28% and the supply with the core 25% (0.08 us trials at tt and 7 dBm, one part left out at a time). The ladder's six switches are a small part of the last share, so a ladder with fewer switches saves nothing here. Gear at the chain's 50 ps step damps the L-match, which then delivers less than in the held-rail runs at 22 ps: over the window the -4 dBm rail fell from its settled 2.619 V to 2.593 V at tt and from 2.787 V to 2.738 V at slow_cold, and at 7 dBm one step in five was rejected. The chain integrates trapezoidally at the same step, which holds the -4 dBm rail at 2.612 to 2.615 V and 2.781 to 2.784 V and takes 28% fewer iterations at 7 dBm (0.4 us trials, tt). At tt and -4 dBm a gear run at 20 ps agrees with it within 0.02 mV on the output and 0.3 mV on the rail, where gear at 50 ps reads the output 0.5 mV and the rail 18 mV low (scratch copies of the chain deck). Before the first clock edge the idle logic lets the output rise against a supply settled for the loaded average, so the first edge comes at 20 ns, and the run ends shortly after the fourth edge, where ``por_sync`` releases ``rst_n`` (1.2 ns after it at tt). The transient of the longest run, 7 dBm at fast_hot, takes 108694 iterations instead of 204670 (25601 steps and 2131 rejected instead of 42965 and 12554), and 4.5 minutes instead of 9.5 with both run side by side.
