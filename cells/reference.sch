@@ -655,8 +655,8 @@ capacitor holds vref back while the core starts} 3190 150 0 0 0.2 0.2 {}
 N 3360 130 3360 500 {lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3720 -600 0 1 {name=MPL
 w=2u
-l=10u
-ng=1
+l=4u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -670,12 +670,14 @@ N 3700 -570 3700 -540 {}
 N 3700 -540 3700 -130 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3560 -600 0 1 {name=MPLC
 w=3u
-l=10u
-ng=1
+l=4u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 T {1.5 times each side, against one unit: the window spans n Ut ln 2, about 5% of vref} 3500 -780 0 0 0.2 0.2 {}
+T {loads of 1 um fingers, 4 um long, ratio by finger count: their gates sit at vdd until n is up,
+and the tail then pulls this small gate down to its level within a few us} 3500 -760 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3540 -600 0 0 {name=l52 sig_type=std_logic lab=vdd}
 N 3540 -700 3540 -630 {lab=vdd}
 N 3540 -570 3540 0 {lab=wl}
@@ -736,8 +738,8 @@ C {devices/lab_pin.sym} 3900 400 2 0 {name=l60 sig_type=std_logic lab=vss}
 N 3900 430 3900 500 {lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3840 -600 0 0 {name=MPR
 w=2u
-l=10u
-ng=1
+l=4u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -752,8 +754,8 @@ N 3860 -540 3860 -130 {lab=dr}
 C {devices/lab_wire.sym} 3820 -540 0 0 {name=w11 sig_type=std_logic lab=dr}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -600 0 0 {name=MPRC
 w=3u
-l=10u
-ng=1
+l=4u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}

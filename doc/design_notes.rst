@@ -72,6 +72,9 @@ Delayed copy dragging vref
 Window blind before its sinks are biased
    The window's tail and sinks hang on ``n``, which carries 275 um2 of hv gate charged by one unit and comes up some 15 us after the core at slow_cold. Until then ``wl`` and ``wr`` sit at a ratio of leakages and ``wbad`` read low: once the delay no longer dragged ``vref``, ``ok`` rose at 37 us with ``n`` at 0.44 V, fell at 42 us when the window woke, and rose again at 65 us (scratch copy of the slow_cold startup deck with a smaller delay). An hv NMOS on ``n`` at the foot of the ``wbad`` pull-down holds ``wbad`` high until the sinks conduct.
 
+Window late after its sinks are biased
+   The window's PMOS loads sit at ``vdd`` while ``n`` is low, and once ``n`` is up the tail must pull their gates down to their level before either mirror carries its share; until then ``wl`` and ``wr`` read low together. With single fingers of 2/10 and 3/10 um (50 um2 of lv gate a side) this took some 15 us at slow_cold: in the ramp bench's sample 3 ``n`` was up at 78 us, ``wl`` and ``wr`` still sat at 0.034 and 0.003 V at 85 us with ``vref`` 0.407 V and the slow copy 0.404 V, and ``ok`` rose at 93 us with the rail held (scratch copy), after the ramp's rail had begun to fall at 87 us, so ``rst_n`` was never released. The tail and the sinks are not the cause: an hv unit on ``n`` carries 3.73 nA at 0.23 V and 3.77 nA at 0.8 V at ss and -20 C, and a smaller pre-bias clamp, which lifted the output before ``ok`` to 0.822 V, left the window bad. The loads are 1 um fingers 4 um long (20 um2 a side) with the 1.5 set by finger count: ``ok`` rises at 84 us in the same copy, and all four ramp samples release (released error 4.03 to 4.48%, signoff sim por_ramp, slow_cold, schematic). Loads 3 um long raise ``ok`` only 1 us sooner there (82.9 us) and spread the edges more. The single fingers of 2 and 3 um also gave less than 1.5: the edges lay 17.1 mV either side of the slow copy at ss and -20 C, and lie 18.6 mV with the fingers (200 mismatch draws of the window alone, DC). The edges spread by 3.0 to 3.3 mV (one sigma), 2.6 mV of it from the hv tail and sinks, and the nearest edge of the 200 draws lies 10.1 mV from the slow copy.
+
 Long devices
    The kit's PCell allows 10 um of channel length at most, so longer devices are series stacks. Stacks 0.15 um wide spread the current three to four times over the corners, and 1 um wide segments into a four-unit diode bring that to about 2.1 times.
 
