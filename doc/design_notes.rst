@@ -118,7 +118,7 @@ Switch resistance
    The MSB switch, whose source sits lowest, has the least gate drive, so equal switches make the step from code 31 to 32 small (0.30% against 0.38% beside it). The switches are 0.13 um long and scaled with their segments, the MSB one wider than its binary share. The steps follow the ladder law (0.34 to 0.43%). The law's step grows towards code 0.
 
 Phase margin with the series ladder
-   The series ladder's resistance at ``fb`` costs phase at fast hot. A 0.29 pF MIM capacitor from the top of the string to ``fb`` adds a zero near 200 kHz.
+   The series ladder's resistance at ``fb`` costs phase at fast hot. A MIM capacitor from the top of the string to ``fb`` adds a zero, near 200 kHz at 0.29 pF; its present 0.54 pF is set by the tap lag below.
 
 Tap lag on a moving output
    ``fb`` and the window taps carry the OTA's input gate, the comparators' gates and the string's own capacitance to ``vss``, about 0.54 pF, so a 0.29 pF capacitor from the top of the string brought a fast move of the output to ``fb`` at 0.71 times the ladder's ratio, and the rest followed through about 1.3 Mohm (AC from the top of the string to the taps, scratch copy of the stability deck with ``por_cmp`` on the taps, tt, code 32). When the push lifted the output at about 17 mV/us on carrier loss, the taps lagged and the high trip asserted only at 0.8956 V (+5.4%), so the output stood 4.79 to 5.36% off with ``rst_n`` released (``carrier_loss_err_pct``, ``signoff sim por_ramp --corner tt``, 4 samples). The capacitor is 0.54 pF (19 by 19 um), as much as the taps carry, which holds the taps' share at 1 MHz at 0.93 to 1.10 times the ratio at tt, slow_cold and fast_hot, and the loop gains 0.1 to 5.6 degrees (``signoff sim stability``, three corners). The carrier-loss error is then 4.21 to 4.63% and ``released_err_pct`` 3.52 to 3.94% (same runs). The taps still lag by up to 1.9% while the push lifts the output, since ``fb`` passes ``vref`` by 15 to 30 mV and the OTA's input pair, whose tail follows the follower's falling current, leaves balance: with the OTA fed from an ideal copy of ``fb`` the taps track within 0.3% and the high trip asserts at +3.1% (scratch copy of tt sample 4's carrier-loss deck).
