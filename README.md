@@ -24,34 +24,35 @@ rf ─► multiplier (3 × pump_stage) ─► vrect ─┬─► regulator (ota 
 
 ## Results
 
-The figures below come from `signoff run signoff/tagsupply.toml` and `signoff run signoff/core.toml` of commit 4312282 in the working tree on 8 cores, at the corners of the locked limits: tt (2.5 V, 27 C), slow_cold (ss, 2.1 V, -20 C, worst-case passives) and fast_hot (ff, 3.2 V, 70 C, best-case passives). The core (`core.toml`, and the core inside every bench that runs it) is simulated from its extracted layout, and every other block from its schematic with estimated wire loads. Rows not met are listed with their reasons in `signoff/pending`, which CI prints. The rows under "own" are the project's, from the design review.
+The figures below come from `signoff run signoff/tagsupply.toml` and `signoff run signoff/core.toml` of commit 71d5a8e on 8 cores, at the corners of the locked limits: tt (2.5 V, 27 C), slow_cold (ss, 2.1 V, -20 C, worst-case passives) and fast_hot (ff, 3.2 V, 70 C, best-case passives). The core (`core.toml`, and the core inside every bench that runs it) is simulated from its extracted layout, and every other block from its schematic with estimated wire loads. The reset_guard row runs at tt with 4 samples; its slow_cold and fast_hot figures come from `signoff sim signoff/tagsupply.toml por_ramp --corner X` of the same commit. Rows not met are listed with their reasons in `signoff/pending`, which CI prints. The rows under "own" are the project's, from the design review.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source | State |
 |---|---|---|---|---|---|---|
-| function_tt, output error, whole chain at -4 and 7 dBm | at most 2% | 0.72% | | | schematic, extracted core | met |
-| function, the same at every corner | at most 2% | 0.72% | 1.26% | 0.84% | schematic, extracted core | met |
-| vout_trimmed, 8 samples, -20 and 70 C, rail 2.1 and 3.2 V | at most 2% | 0.68% | 0.70% | 0.52% | schematic | met |
-| untrimmed_spread, code 32 before trim, 8 samples | within 12% | -3.5 to -0.5% | -2.7 to 0.3% | -5.4 to -2.3% | schematic | met |
-| vrect_7dbm, highest rail at 7 dBm | at most 3.2 V | 2.83 V | 2.98 V | 2.72 V | extracted | met |
-| limiter_leak at 2.1 V | at most 1 uA | | | 0.68 uA | extracted | met |
-| load_step dip, 10 to 50 uA | at most 80 mV | 22.4 mV | 20.4 mV | 24.5 mV | schematic | met |
-| phase_margin at 10 and 50 uA | at least 50 deg | 76.0 deg | 77.4 deg | 73.8 deg | schematic | met |
-| startup settling | at most 100 us | 72.0 us | 162.7 us | 56.4 us | schematic | open |
-| reset_guard, slow ramp, 4 samples | at most 5% | no figure | no figure | no figure | | open |
-| quiescent, without the reset parts | at most 4 uA | 0.96 uA | | | schematic | met |
+| function_tt, output error, whole chain at -4 and 7 dBm | at most 2% | 0.71% | | | schematic, extracted core | met |
+| function, the same at every corner | at most 2% | 0.71% | 1.22% | 0.91% | schematic, extracted core | met |
+| vout_trimmed, 8 samples, -20 and 70 C, rail 2.1 and 3.2 V | at most 2% | 0.59% | 0.71% | 0.57% | schematic | met |
+| untrimmed_spread, code 32 before trim, 8 samples | within 12% | -2.9 to -0.8% | -2.1 to 0.0% | -4.8 to -2.7% | schematic | met |
+| vrect_7dbm, highest rail at 7 dBm | at most 3.2 V | 2.68 V | 2.86 V | 2.56 V | extracted | met |
+| limiter_leak at 2.1 V | at most 1 uA | | | 0.28 uA | extracted | met |
+| load_step dip, 10 to 50 uA | at most 80 mV | 21.7 mV | 19.9 mV | 24.1 mV | schematic, extracted core | met |
+| phase_margin at 10 and 50 uA | at least 50 deg | 79.8 deg | 82.4 deg | 76.2 deg | schematic | met |
+| startup settling, reset parts present | at most 100 us | 38.9 us | 66.5 us | 41.4 us | schematic | met |
+| reset_guard, slow ramp, 4 samples | at most 5% | 3.94% | 4.22% | 4.06% | schematic | met |
+| quiescent, reference, ladder, regulator and reset | at most 4 uA | 1.97 uA | | | schematic | met |
 | logic_bench | 0 failures | 0 | | | RTL and gates | met |
 | psrr_dc (stretch), rail 2.1 and 3.2 V | at least 46 dB | 64.5 dB | 64.1 dB | 62.9 dB | schematic | met |
 | psrr_1mhz (stretch) | at least 20 dB | 41.1 dB | 35.7 dB | 44.1 dB | schematic | met |
-| limiter_clamp (own), rail at 1 mA | at most 3.2 V | 2.95 V | 3.08 V | 2.87 V | extracted | met |
-| phase_margin_idle (own), no bench load | at least 45 deg | 71.5 deg | 73.9 deg | 73.6 deg | schematic | met |
-| load_step_overshoot (own), 50 back to 10 uA | at most 21 mV | 10.3 mV | 14.3 mV | 9.8 mV | schematic | met |
+| limiter_clamp (own), rail at 1 mA | at most 3.2 V | 2.70 V | 2.85 V | 2.60 V | extracted | met |
+| phase_margin_idle (own), no bench load | at least 45 deg | 71.7 deg | 74.0 deg | 73.7 deg | schematic | met |
+| load_step_overshoot (own), 50 back to 10 uA | at most 21 mV | 10.5 mV | 14.3 mV | 9.9 mV | schematic, extracted core | met |
+| load_step_reset (own), rst_n falls in the step | 0 | 0 | 0 | 1 | schematic, extracted core | open |
 | core_well (own), lowest well or body | at least -0.3 V | -0.12 V | -0.12 V | -0.13 V | extracted | met |
 | reference_spread (own), 8 samples | at most 9% | 1.9% | 1.2% | 3.8% | schematic | met |
 | reference_drift (own), 27 C to -20 and 70 C | at most 0.8% | 0.54% | 0.58% | 0.47% | schematic | met |
-| reference_current (own) | at most 0.5 uA | 0.26 uA | 0.18 uA | 0.45 uA | schematic | met |
-| reference_line (own), 0.80 to 0.90 V | at most 0.5 %/V | 0.22 %/V | 0.93 %/V | 0.25 %/V | schematic | open |
+| reference_current (own) | at most 0.5 uA | 0.27 uA | 0.18 uA | 0.46 uA | schematic | met |
+| reference_line (own), 0.80 to 0.90 V | at most 0.5 %/V | 0.17 %/V | 0.11 %/V | 0.24 %/V | schematic | met |
 
-The model rows (reset_release, model_vout, model_agreement, vout_m6dbm) and the logic flow rows (logic_slack, logic_route) have no bench yet. The core's own configuration passes: zero DRC errors, an LVS match of 18 devices and 3 ports, and both of its planted faults caught. The transients that carry the reset comparator and `por_sync` stop with "timestep too small", so the ramp, startup, quiescent and load-step benches leave the reset parts out or give no figure, as `doc/design_notes.rst` explains. In the chain runs `rst_n` is released at every corner and power, and the output ripple is 5.7 to 8.8 mV peak to peak. The sign-off of `tagsupply` took 18.1 minutes and 123 CPU minutes, and that of `core` 3.9 minutes. Of the benches' wall time with eight running at once, the six chain runs took 71 minutes (14.6 the longest), the 48 regulation runs 31, the four ramp runs 15 and the three core runs 6.
+The model rows (reset_release, model_vout, model_agreement, vout_m6dbm) and the logic flow rows (logic_slack, logic_route) have no bench yet. The core's own configuration passes: zero DRC errors, an LVS match of 20 devices and 3 ports, and both of its planted faults caught. The ramp, startup and load-step benches run `por_cmp` as transistors and `por_sync` as its RTL through ngspice's d_cosim, since the gates of `por_sync` stop these slow transients (`doc/design_notes.rst`); the quiescent deck and the chain run its gates. On the ramp bench's carrier-loss fall (0.05 V/us) the worst output error with `rst_n` released is 4.6% at tt, 4.8% at slow_cold and 4.7% at fast_hot (4 samples each), the first from the push lifting the output while the rail falls. In the chain runs `rst_n` is released at every corner and power, and the output ripple is about 6 to 7 mV peak to peak. The sign-off of `tagsupply` took 15.3 minutes and 94 CPU minutes, and that of `core` 5.6 minutes and 12 CPU minutes. Summed over each bench's runs, with eight running at once, the six chain runs took 39.8 minutes (7.4 the longest), the 48 regulation runs 29.4, the four ramp runs 18.6, the three core runs 6.5, the three load-step runs 4.4, the three start-up runs 3.6, the 24 reference runs 1.7, the stability runs 1.6 and the psrr runs 1.1.
 
 ## Files
 
