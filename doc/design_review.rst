@@ -147,3 +147,8 @@ The first cut was read as a design review of its netlists, benches and waveforms
      - limiter leaks at the low rail
      - A common-source hv NMOS stage between the sense resistor and a 20 um hv PMOS shunt, with the kick on the sense node; this departs from the architecture's limiter row.
      - rows limiter_leak, limiter_clamp and vrect_7dbm; the crossings in the design notes
+   * - 25
+     - With the core feeding the rail at 0 dBm, the rail falls 0.28 to 0.42 V in the 50 uA step, the push lifts the output, and ``rst_n`` falls at every corner.
+     - logic reset on an allowed step
+     - None yet. The load-step figures are for a held rail.
+     - ``load_step_reset`` in ``signoff/pending``

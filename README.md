@@ -34,7 +34,7 @@ The figures below come from `signoff run signoff/tagsupply.toml` and `signoff ru
 | untrimmed_spread, code 32 before trim, 8 samples | within 12% | -2.9 to -0.8% | -2.1 to 0.0% | -4.8 to -2.7% | schematic | met |
 | vrect_7dbm, highest rail at 7 dBm | at most 3.2 V | 2.68 V | 2.86 V | 2.56 V | extracted | met |
 | limiter_leak at 2.1 V | at most 1 uA | | | 0.28 uA | extracted | met |
-| load_step dip, 10 to 50 uA | at most 80 mV | 21.7 mV | 19.9 mV | 24.1 mV | schematic, extracted core | met |
+| load_step dip, 10 to 50 uA | at most 80 mV | 21.7 mV | 19.9 mV | 24.1 mV | schematic, rail held at the extracted core's 0 dBm level | met |
 | phase_margin at 10 and 50 uA | at least 50 deg | 79.8 deg | 82.4 deg | 76.2 deg | schematic | met |
 | startup settling, reset parts present | at most 100 us | 38.9 us | 66.5 us | 41.4 us | schematic | met |
 | reset_guard, slow ramp, 4 samples | at most 5% | 3.94% | 4.22% | 4.06% | schematic | met |
@@ -44,8 +44,8 @@ The figures below come from `signoff run signoff/tagsupply.toml` and `signoff ru
 | psrr_1mhz (stretch) | at least 20 dB | 41.1 dB | 35.7 dB | 44.1 dB | schematic | met |
 | limiter_clamp (own), rail at 1 mA | at most 3.2 V | 2.70 V | 2.85 V | 2.60 V | extracted | met |
 | phase_margin_idle (own), no bench load | at least 45 deg | 71.7 deg | 74.0 deg | 73.7 deg | schematic | met |
-| load_step_overshoot (own), 50 back to 10 uA | at most 21 mV | 10.5 mV | 14.3 mV | 9.9 mV | schematic, extracted core | met |
-| load_step_reset (own), rst_n falls in the step | 0 | 0 | 0 | 1 | schematic, extracted core | open |
+| load_step_overshoot (own), 50 back to 10 uA | at most 21 mV | 10.5 mV | 14.3 mV | 9.9 mV | schematic, rail held at the extracted core's 0 dBm level | met |
+| load_step_reset (own), rst_n falls in the step | 0 | 0 | 0 | 1 | schematic, rail held at the extracted core's 0 dBm level | open; with the rail fed by the core at 0 dBm, rst_n falls in the step at every corner, which is failing |
 | core_well (own), lowest well or body | at least -0.3 V | -0.12 V | -0.12 V | -0.13 V | extracted | met |
 | reference_spread (own), 8 samples | at most 9% | 1.9% | 1.2% | 3.8% | schematic | met |
 | reference_drift (own), 27 C to -20 and 70 C | at most 0.8% | 0.54% | 0.58% | 0.47% | schematic | met |
