@@ -47,8 +47,8 @@ xreset vout vref fb_uv fb_ov ib_por ok {clock} rst_n 0 reset_rtl
 .model sync_rtl d_cosim simulation="ivlng" sim_args=["{SYNC_RTL}"]"""
 
 
-def clock(node="clock"):
+def clock(node="clock", start=CLOCK_START):
     """The bench clock: 2.56 MHz at the output's nominal level, 1 ns edges, through 1 kohm."""
     high = CLOCK_PERIOD / 2 - CLOCK_EDGE
-    return f"""vclock {node}_source 0 pulse(0 {TARGET_V} {CLOCK_START:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {high:.6g} {CLOCK_PERIOD:.6g})
+    return f"""vclock {node}_source 0 pulse(0 {TARGET_V} {start:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {high:.6g} {CLOCK_PERIOD:.6g})
 rclock {node}_source {node} {CLOCK_OHMS:g}"""

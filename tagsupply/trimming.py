@@ -14,8 +14,10 @@ BITS = 6
 
 CODE_LINE = re.compile(r"^code = (\d+)$", re.MULTILINE)
 
-# the output is read twice, 50 us apart, and must agree within SETTLED_V
-SETTLE = """tran 0.2u 300u 240u
+# a start from rest ramps the rail up in RAMP_US, and the output is read twice, 50 us apart,
+# and must agree within SETTLED_V
+RAMP_US = 10
+SETTLE = """tran 0.2u 300u 240u uic
 meas tran vout_early find v(vout) at=250u
 meas tran vout_dc find v(vout) at=300u
 print vout_early vout_dc"""
@@ -29,40 +31,49 @@ def bit_parameters():
     return "\n".join(f".param bit{bit}={{floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)})}}" for bit in range(BITS))
 
 
-def supply_body(rail_v, code, temp_c, load_a=LOAD_A, control=None, reset=False):
+def supply_body(rail_v, code, temp_c, load_a=LOAD_A, control=None, reset=False, rest=False):
     """The supply side fed from a held rail, trim code and load as parameters.
 
-    Every run of one die uses this text with other .param and .temp values only, so that the
-    mismatch drawn from the seed is the same die. The default analysis lets the supply settle
-    from a start near its regulated state and prints the output at two times. With reset, the
-    window comparator takes the reference's reset bias and the synchroniser runs on the bench clock;
-    both follow the supply's instances, so the die stays the same.
+    Every run of one die uses this text with other .param and .temp values and start only, so that
+    the mismatch drawn from the seed is the same die. With rest, the rail ramps up from zero, the
+    load is the resistor that draws load_a at the target output, and the default analysis lets the
+    supply start and settle and prints the output at two times. Otherwise the rail and the load are
+    held from the start, and the transient starts near the regulated state. With reset, the window
+    comparator takes the reference's reset bias and the synchroniser runs on the bench clock; both
+    follow the supply's instances, so the die stays the same.
     """
     trims = " ".join(f"trim{bit}" for bit in reversed(range(BITS)))
     drivers = "\n".join(f"etrim{bit} trim{bit} 0 vout 0 {{bit{bit}}}" for bit in range(BITS))
     analysis = control or SETTLE
     reset_bias = "ib_por" if reset else "vout"
     reset_parts = f"\n* reset\n{bench.reset()}\n{bench.clock()}\n" if reset else ""
-    return f"""{spice.includes("spice/regulator.spice")}
-.param rail={rail_v:.6g} code={code:d} load={load_a:.6g}
-.temp {temp_c:g}
-{bit_parameters()}
-vrect vrect 0 {{rail}}
-iload vout 0 {{load}}
-xreference vout vref ib_ota {reset_bias} ok 0 reference
-xladder vout fb fb_uv fb_ov {trims} 0 trim_ladder
-xregulator vrect vref fb ib_ota ok vout 0 regulator
-xcap vout 0 out_cap
-{drivers}
-{reset_parts}
+    if rest:
+        feed = f"""vrect vrect 0 pwl(0 0 {RAMP_US}u {{rail}})
+rload vout 0 {{{TARGET_V}/load}}"""
+        start = ""
+    else:
+        feed = """vrect vrect 0 {rail}
+iload vout 0 {load}"""
+        start = """
 * The operating point has a second solution with the reference off and the sink pulling the output
 * below ground, and Newton finds it from some rails and codes. The transient's initial solution holds
 * these levels instead, and the supply settles from there.
 .ic v(vout)=0.85 v(vref)=0.416 v(ok)=0.85 v(fb)=0.416 v(xreference.p)=0.48 v(xreference.c)=0.56 v(xreference.g)=0.61
 .ic v(xreference.m)=0.1 v(xreference.start)=0 v(xreference.slow)=0.416
-.ic v(ib_ota)={{rail-0.75}} v(xregulator.xota.pmirror)={{rail-0.6}} v(xregulator.gate)=1.6
-.ic v(xregulator.xota.hold)={{rail}} v(xregulator.xota.release)=0
-
+.ic v(ib_ota)={rail-0.75} v(xregulator.xota.pmirror)={rail-0.6} v(xregulator.gate)=1.6
+.ic v(xregulator.xota.hold)={rail} v(xregulator.xota.release)=0
+"""
+    return f"""{spice.includes("spice/regulator.spice")}
+.param rail={rail_v:.6g} code={code:d} load={load_a:.6g}
+.temp {temp_c:g}
+{bit_parameters()}
+{feed}
+xreference vout vref ib_ota {reset_bias} ok 0 reference
+xladder vout fb fb_uv fb_ov {trims} 0 trim_ladder
+xregulator vrect vref fb ib_ota ok vout 0 regulator
+xcap vout 0 out_cap
+{drivers}
+{reset_parts}{start}
 .control
 {analysis}
 .endc
@@ -92,7 +103,8 @@ def settled_state(rail_v, code, temp_c, load_a, name, **runs):
 
 
 def held_output(rail_v, code, temp_c, name, **runs):
-    found = spice.run(supply_body(rail_v, code, temp_c), name, **runs)
+    """Settled output of the supply started from rest on a rail ramped to rail_v."""
+    found = spice.run(supply_body(rail_v, code, temp_c, rest=True), name, **runs)
     if "vout_dc" not in found or "vout_early" not in found:
         raise spice.SimulationError(f"{name}: no output voltage printed")
     if abs(found["vout_dc"] - found["vout_early"]) > SETTLED_V:
