@@ -528,73 +528,162 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 2960 -600 2 0 {name=l39 sig_type=std_logic lab=vdd}
 N 2960 -700 2960 -630 {lab=vdd}
 N 2920 -600 2920 -520 {lab=p}
-N 2960 -570 2960 20 {lab=h}
-N 2960 20 2960 70 {lab=h}
-N 2920 20 2960 20 {lab=h}
-N 2920 20 2920 100 {lab=h}
-N 2900 20 2920 20 {lab=h}
-N 2900 20 2900 200 {lab=h}
-N 2900 200 2920 200 {lab=h}
-N 2960 20 3100 20 {lab=h}
-N 3100 20 3100 100 {lab=h}
-N 3100 100 3120 100 {lab=h}
-N 3100 100 3100 200 {lab=h}
-N 3100 200 3120 200 {lab=h}
-C {devices/lab_wire.sym} 2900 20 0 0 {name=w6 sig_type=std_logic lab=h}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2940 100 0 0 {name=MR1
+N 2960 -570 2960 -200 {lab=h}
+N 2960 -200 2960 -130 {lab=h}
+N 2900 -200 2960 -200 {lab=h}
+N 2900 -200 2900 400 {lab=h}
+N 2960 -200 3100 -200 {lab=h}
+N 3100 -200 3100 400 {lab=h}
+C {devices/lab_wire.sym} 2900 -200 0 0 {name=w6 sig_type=std_logic lab=h}
+T {six 1/10 in series: the replica drops
+out some 50 mV above the core's g} 2640 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2940 -100 0 0 {name=MR1
 w=1u
 l=10u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-T {two 1/10 in series need about
-0.1 V more than the core's g} 2770 -100 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2960 100 2 0 {name=l40 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2960 -100 2 0 {name=l113 sig_type=std_logic lab=vss}
+N 2900 -100 2920 -100 {lab=h}
+N 2960 -70 2960 -30 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2940 0 0 0 {name=MR2
+w=1u
+l=10u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 2960 0 2 0 {name=l114 sig_type=std_logic lab=vss}
+N 2900 0 2920 0 {lab=h}
+N 2960 30 2960 70 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2940 100 0 0 {name=MR3
+w=1u
+l=10u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 2960 100 2 0 {name=l115 sig_type=std_logic lab=vss}
+N 2900 100 2920 100 {lab=h}
 N 2960 130 2960 170 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2940 200 0 0 {name=MR2
+C {sg13g2_pr/sg13_hv_nmos.sym} 2940 200 0 0 {name=MR4
 w=1u
 l=10u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 2960 200 2 0 {name=l41 sig_type=std_logic lab=vss}
-N 2960 230 2960 500 {lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3140 -600 0 0 {name=MP6
-w=1.8u
+C {devices/lab_pin.sym} 2960 200 2 0 {name=l116 sig_type=std_logic lab=vss}
+N 2900 200 2920 200 {lab=h}
+N 2960 230 2960 270 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2940 300 0 0 {name=MR5
+w=1u
+l=10u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 2960 300 2 0 {name=l117 sig_type=std_logic lab=vss}
+N 2900 300 2920 300 {lab=h}
+N 2960 330 2960 370 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2940 400 0 0 {name=MR6
+w=1u
+l=10u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 2960 400 2 0 {name=l118 sig_type=std_logic lab=vss}
+N 2900 400 2920 400 {lab=h}
+N 2960 430 2960 500 {lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3140 -600 0 0 {name=MP6A
+w=2u
 l=10u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-T {0.9 unit: okx falls only while
-the replica carries 90% of a unit} 3180 -500 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3160 -600 2 0 {name=l42 sig_type=std_logic lab=vdd}
 N 3160 -700 3160 -630 {lab=vdd}
 N 3120 -600 3120 -520 {lab=p}
-N 3160 -570 3160 -100 {lab=okx}
-N 3160 -100 3160 70 {lab=okx}
-N 3160 -100 3220 -100 {lab=okx}
-C {devices/lab_wire.sym} 3220 -100 0 0 {name=w7 sig_type=std_logic lab=okx}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3140 100 0 0 {name=MRT1
+N 3120 -520 3120 -500 {lab=p}
+N 3160 -570 3160 -530 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3140 -500 0 0 {name=MP6B
+w=2u
+l=10u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+T {MP6A and MP6B, two units in series: okx falls
+while the replica carries half a unit, far
+beyond the mismatch of the two stacks} 2640 -470 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3160 -500 2 0 {name=l106 sig_type=std_logic lab=vdd}
+N 3160 -470 3160 -300 {lab=okx}
+N 3160 -300 3160 -130 {lab=okx}
+N 3160 -300 3220 -300 {lab=okx}
+C {devices/lab_wire.sym} 3220 -300 0 0 {name=w7 sig_type=std_logic lab=okx}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3140 -100 0 0 {name=MRT1
 w=1u
 l=10u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 3160 100 2 0 {name=l43 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3160 -100 2 0 {name=l107 sig_type=std_logic lab=vss}
+N 3100 -100 3120 -100 {lab=h}
+N 3160 -70 3160 -30 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3140 0 0 0 {name=MRT2
+w=1u
+l=10u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 3160 0 2 0 {name=l108 sig_type=std_logic lab=vss}
+N 3100 0 3120 0 {lab=h}
+N 3160 30 3160 70 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3140 100 0 0 {name=MRT3
+w=1u
+l=10u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 3160 100 2 0 {name=l109 sig_type=std_logic lab=vss}
+N 3100 100 3120 100 {lab=h}
 N 3160 130 3160 170 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3140 200 0 0 {name=MRT2
+C {sg13g2_pr/sg13_hv_nmos.sym} 3140 200 0 0 {name=MRT4
 w=1u
 l=10u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 3160 200 2 0 {name=l44 sig_type=std_logic lab=vss}
-N 3160 230 3160 500 {lab=vss}
+C {devices/lab_pin.sym} 3160 200 2 0 {name=l110 sig_type=std_logic lab=vss}
+N 3100 200 3120 200 {lab=h}
+N 3160 230 3160 270 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3140 300 0 0 {name=MRT5
+w=1u
+l=10u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 3160 300 2 0 {name=l111 sig_type=std_logic lab=vss}
+N 3100 300 3120 300 {lab=h}
+N 3160 330 3160 370 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3140 400 0 0 {name=MRT6
+w=1u
+l=10u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 3160 400 2 0 {name=l112 sig_type=std_logic lab=vss}
+N 3100 400 3120 400 {lab=h}
+N 3160 430 3160 500 {lab=vss}
 N 3360 -310 3360 -360 {lab=vref}
 C {devices/lab_pin.sym} 3360 -360 2 0 {name=l45 sig_type=std_logic lab=vref}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3340 -280 0 0 {name=MRS1
@@ -640,19 +729,22 @@ model=sg13_lv_nmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 3360 -40 2 0 {name=l50 sig_type=std_logic lab=vss}
 N 3360 -10 3360 40 {lab=slow}
-N 3360 40 3360 70 {lab=slow}
+N 3360 40 3360 410 {lab=slow}
 N 3360 40 3420 40 {lab=slow}
 C {devices/lab_wire.sym} 3420 40 0 0 {name=w8 sig_type=std_logic lab=slow}
-C {sg13g2_pr/cap_cmim.sym} 3360 100 0 0 {name=CS
+C {sg13g2_pr/cap_cmim.sym} 3360 440 0 0 {name=CS
 model=cap_cmim
 w=9u
 l=9u
 m=1
 spiceprefix=X}
-T {0.12 pF: the slow copy lags vref by about 4 us.
-Its charging current comes out of vref, so a larger
-capacitor holds vref back while the core starts} 3190 150 0 0 0.2 0.2 {}
-N 3360 130 3360 500 {lab=vss}
+T {0.12 pF: the slow copy
+lags vref by about 4 us.
+Its charging current comes
+out of vref, so a larger
+capacitor holds vref back
+while the core starts} 3390 150 0 0 0.2 0.2 {}
+N 3360 470 3360 500 {lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3720 -600 0 1 {name=MPL
 w=2u
 l=4u
@@ -973,7 +1065,7 @@ C {devices/lab_pin.sym} 5740 -490 0 0 {name=l93 sig_type=std_logic lab=okx}
 C {devices/lab_pin.sym} 5740 -430 0 0 {name=l94 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 5840 -460 0 0 {name=CW_h
 model=cparasitic
-C=3f
+C=6f
 spiceprefix=X}
 C {devices/lab_pin.sym} 5840 -490 0 0 {name=l95 sig_type=std_logic lab=h}
 C {devices/lab_pin.sym} 5840 -430 0 0 {name=l96 sig_type=std_logic lab=vss}

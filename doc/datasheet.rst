@@ -8,7 +8,7 @@ Design
 
 The carrier reaches ``rf`` through an off-chip L-match. Three ``pump_stage`` cells charge the unregulated rail ``vrect`` against the 100 pF ``rail_cap``. Each has a 2 pF pump and a 2 pF storage capacitor, a clamp diode made of an hv NMOS whose body is on ``vss``, and a peak diode made of an hv PMOS whose well is on its cathode, so that no well or body falls more than 0.13 V below the substrate, even at carrier-on. The ``limiter`` holds ``vrect`` below 3.2 V: two long-channel hv PMOS in series sense the rail into a resistor, whose top drives an hv NMOS common-source stage with a resistor load, and the stage's drain pulls the gate of a 20 um hv PMOS shunt from the rail towards ground. The stage's gain takes the shunt from 1 uA to 1 mA within 0.07 to 0.15 V of rail at the three corners, and a small capacitor from the rail to the sense node lets the clamp act on the carrier-on edge and damps the loop.
 
-The ``reference``, supplied from ``vout``, gives ``vref`` near 0.4 V, the bias currents of the regulator and the reset comparator, and ``ok``. It is a self-cascode subthreshold reference: an lv NMOS of 10 um2 over an hv NMOS of ten 1/1 fingers, their gates joined, sets ``vref`` as the difference of their thresholds, and it stands on the source step of an hv self-cascode (28 fingers over a 3/4 device carrying four times the current), a PTAT term sized against the slope that the threshold difference leaves. The typical schematic gives 0.416 V at 27 C. The branch current, about 20 nA, comes from ``vref`` across a stack of ten lv 1/10 segments into a four-unit PMOS mirror, so no resistor sets the level. An lv inverter on ``vref`` holds an hv start-up device on the mirror until ``vref`` passes about 0.3 V. ``ib_ota`` and ``ib_por`` are hv NMOS sinks under hv cascodes whose gates are ``vdd``. ``ok`` is high only while a replica branch that needs about 0.1 V more than the core still carries 90% of a unit, the start-up is off, the window's sinks are biased, and ``vref`` lies within about 5% of a copy of itself delayed by about 4 us, so it waits while ``vref`` rises or overshoots. The level leans on the difference of an lv and an hv NMOS threshold, which the kit's ss and ff corners move together; the process specification's independent threshold ranges would spread it further than the simulated corners show. The ``regulator`` is two leaves joined on ``gate`` and ``tail``. The ``ota`` is a current-mirror OTA on hv devices with an hv PMOS input pair, supplied from ``vrect``, whose output branch drives the 16 pF gate capacitor, the dominant pole. The ``follower`` is an hv NMOS of 500/0.5 um from ``vrect`` to ``vout``, and a 1:50 replica of it sets the OTA's tail through ``tail``, so the loop's crossover follows the load and the margin holds with the logic idle. Two local paths in the follower act on load steps faster than the loop: a push from ``vrect`` to ``vout`` conducts while a detector replica's current rises well above a copy held for about 10 us, and a sink from ``vout`` to ``vss`` conducts while it falls below a copy held for about 7 us. Until ``ok`` rises, a pre-bias through about 300 kohm of rhigh holds the gate near a follower replica plus one diode, so the output rises far enough for the reference to start and no further. The ``trim_ladder`` is an rhigh string from ``vout``. Six binary segments at its top, each shorted by an lv PMOS whose gate is its trim pin, set the feedback ratio, and the fixed string below them holds the taps ``fb_uv``, ``fb`` and ``fb_ov``. The window therefore lies 3.0% below and 3.2% above the trimmed level at every code. A 0.54 pF capacitor across the string above ``fb`` matches the string's capacitance below it, so the taps follow a fast move of the output, and adds a zero to the loop. ``out_cap`` holds ``vout`` against the logic's switching charge.
+The ``reference``, supplied from ``vout``, gives ``vref`` near 0.4 V, the bias currents of the regulator and the reset comparator, and ``ok``. It is a self-cascode subthreshold reference: an lv NMOS of 10 um2 over an hv NMOS of ten 1/1 fingers, their gates joined, sets ``vref`` as the difference of their thresholds, and it stands on the source step of an hv self-cascode (28 fingers over a 3/4 device carrying four times the current), a PTAT term sized against the slope that the threshold difference leaves. The typical schematic gives 0.416 V at 27 C. The branch current, about 20 nA, comes from ``vref`` across a stack of ten lv 1/10 segments into a four-unit PMOS mirror, so no resistor sets the level. An lv inverter on ``vref`` holds an hv start-up device on the mirror until ``vref`` passes about 0.3 V. ``ib_ota`` and ``ib_por`` are hv NMOS sinks under hv cascodes whose gates are ``vdd``. ``ok`` is high only while a replica branch, whose six hv 1/10 devices in series need some 50 mV more supply than the core, still carries half a unit, the start-up is off, the window's sinks are biased, and ``vref`` lies within about 5% of a copy of itself delayed by about 4 us, so it waits while ``vref`` rises or overshoots. The level leans on the difference of an lv and an hv NMOS threshold, which the kit's ss and ff corners move together; the process specification's independent threshold ranges would spread it further than the simulated corners show. The ``regulator`` is two leaves joined on ``gate`` and ``tail``. The ``ota`` is a current-mirror OTA on hv devices with an hv PMOS input pair, supplied from ``vrect``, whose output branch drives the 16 pF gate capacitor, the dominant pole. The ``follower`` is an hv NMOS of 500/0.5 um from ``vrect`` to ``vout``, and a 1:50 replica of it sets the OTA's tail through ``tail``, so the loop's crossover follows the load and the margin holds with the logic idle. Two local paths in the follower act on load steps faster than the loop: a push from ``vrect`` to ``vout`` conducts while a detector replica's current rises well above a copy held for about 10 us, and a sink from ``vout`` to ``vss`` conducts while it falls below a copy held for about 7 us. Until ``ok`` rises, a pre-bias through about 300 kohm of rhigh holds the gate near a follower replica plus one diode, so the output rises far enough for the reference to start and no further. The ``trim_ladder`` is an rhigh string from ``vout``. Six binary segments at its top, each shorted by an lv PMOS whose gate is its trim pin, set the feedback ratio, and the fixed string below them holds the taps ``fb_uv``, ``fb`` and ``fb_ov``. The window therefore lies 3.0% below and 3.2% above the trimmed level at every code. A 0.54 pF capacitor across the string above ``fb`` matches the string's capacitance below it, so the taps follow a fast move of the output, and adds a zero to the loop. ``out_cap`` holds ``vout`` against the logic's switching charge.
 
 The reset comparator ``por_cmp`` runs from ``vout`` and compares ``fb_uv`` and ``fb_ov`` with ``vref``. Its output ``por_ok`` is high only while the output lies inside the window, ``ok`` is high and the supply guard holds. ``por_sync`` asserts ``rst_n`` at once when ``por_ok`` falls and releases it on the fourth rising edge of ``clk`` after ``por_ok`` rises. Both comparators have the same bias, so the window asserts as fast on a rising output as on a falling one. When the rail falls at tens of mV/us, as on carrier loss, the push's held copy lags the rail and the push lifts the output by up to about 8% while the window holds the logic in reset.
 

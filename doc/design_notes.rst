@@ -75,6 +75,9 @@ Window blind before its sinks are biased
 Window late after its sinks are biased
    The window's PMOS loads sit at ``vdd`` while ``n`` is low, and once ``n`` is up the tail must pull their gates down to their level before either mirror carries its share; until then ``wl`` and ``wr`` read low together. With single fingers of 2/10 and 3/10 um (50 um2 of lv gate a side) this took some 15 us at slow_cold: in the ramp bench's sample 3 ``n`` was up at 78 us, ``wl`` and ``wr`` still sat at 0.034 and 0.003 V at 85 us with ``vref`` 0.407 V and the slow copy 0.404 V, and ``ok`` rose at 93 us with the rail held (scratch copy), after the ramp's rail had begun to fall at 87 us, so ``rst_n`` was never released. The tail and the sinks are not the cause: an hv unit on ``n`` carries 3.73 nA at 0.23 V and 3.77 nA at 0.8 V at ss and -20 C, and a smaller pre-bias clamp, which lifted the output before ``ok`` to 0.822 V, left the window bad. The loads are 1 um fingers 4 um long (20 um2 a side) with the 1.5 set by finger count: ``ok`` rises at 84 us in the same copy, and all four ramp samples release (released error 4.03 to 4.48%, signoff sim por_ramp, slow_cold, schematic). Loads 3 um long raise ``ok`` only 1 us sooner there (82.9 us) and spread the edges more. The single fingers of 2 and 3 um also gave less than 1.5: the edges lay 17.1 mV either side of the slow copy at ss and -20 C, and lie 18.6 mV with the fingers (200 mismatch draws of the window alone, DC). The edges spread by 3.0 to 3.3 mV (one sigma), 2.6 mV of it from the hv tail and sinks, and the nearest edge of the 200 draws lies 10.1 mV from the slow copy.
 
+Headroom replica against mismatch
+   The replica branch's current is mirrored by a stack of hv 1/10 devices and compared on ``okx`` with a fixed fraction of a unit. With stacks of two devices and 0.9 of a unit, the 10% margin lay within the stacks' mismatch (about 2.2 mV of threshold, 8% of current in weak inversion). Over 200 draws of the reference alone at ss and -20 C, 11 never raised ``ok`` even at 0.95 V, and the thresholds of the others spread from 0.726 to 0.803 V (supply falling at 0.2 V/ms). A die whose threshold lay above the pre-bias level rested at 0.787 V with ``ok`` low and never released ``rst_n`` (sample 48 of ``signoff sim rest_start --corner slow_cold --samples 64``, schematic). The comparison is now made at half a unit, two unit PMOS in series (MP6A and MP6B), and each stack has six devices, so that the replica still drops out above the core. Over the same 200 draws every die raises ``ok``, and the threshold lies at 0.732 to 0.746 V (3.4 mV sigma). Without mismatch it lies 46 to 74 mV above the supply at which ``vref`` moves by 0.5%, at tt, ss and ff from -20 to 70 C, where the stacks of two lay 58 to 89 mV above it (reference alone, scratch decks).
+
 Long devices
    The kit's PCell allows 10 um of channel length at most, so longer devices are series stacks. Stacks 0.15 um wide spread the current three to four times over the corners, and 1 um wide segments into a four-unit diode bring that to about 2.1 times.
 
@@ -91,7 +94,7 @@ Pre-bias against the rail
    A bare PMOS pre-bias with its gate at 0 follows the rail, and the output before ``ok`` reached 1.18 V at 3.2 V. The pre-bias runs through an rhigh resistor into a follower replica plus one diode, which bounds the output before ``ok`` over the rail and load. A wider clamp diode lowered the output before ``ok`` to 0.70 V at slow_cold, where the level shifter could not flip at that ``ok`` and the output stuck. The shifter's NMOS are 20/1 um against 0.3/40 um loads, and it flips near 0.63 V at slow_cold.
 
 Pre-bias level against the headroom replica
-   At ss and -20 C the rail leaves little across the pre-bias resistor, and 128 um of rhigh passed 0.9 uA, which held the output at 0.76 V before ``ok`` with the bench's 20 uA. The headroom replica lets ``ok`` rise only above 0.740 to 0.768 V at slow_cold (8 samples, reference deck with the supply falling over 1.5 ms), and in the startup deck with mismatch at slow_cold ``ok`` never rose in 3 of 8 seeds, the output sitting at 0.76 V. The resistor is 91 um (about 300 kohm at tt): 1.25 uA at slow_cold and 8.2 uA at fast_hot before ``ok``, which puts the output at 0.80 V before ``ok`` at slow_cold, and all 8 seeds start in 59 to 63 us (scratch copies of the startup deck).
+   The pre-bias holds the output until ``ok`` rises, so its level must clear the headroom replica's threshold on every die at the low end of the rail range. At ss and -20 C the 2.1 V rail leaves little across the pre-bias resistor, and 128 um of rhigh passed 0.9 uA, which held the output at 0.76 V before ``ok`` with the bench's 20 uA. The resistor is 91 um (about 300 kohm at tt), which passes 1.25 uA at slow_cold and 8.2 uA at fast_hot before ``ok``. With ``ok`` held low the output then rests at 0.781 to 0.792 V with 20 uA and at 0.772 to 0.782 V with 50 uA at slow_cold (64 samples, scratch copies of the rest_start decks), at least 26 mV above the replica's highest threshold over 200 draws (0.746 V, see the replica note), and ``okx`` is low on every one of these dice.
 
 Overshoot on the hand-over
    With the clamp switch on the gate and the pre-bias switch on the resistor's end, the clamp turned off first while ``hold`` rose, since the pre-bias switch's source climbs to the rail as it turns off, and the pre-bias current charged the gate unclamped: at fast_hot the output rose from 0.91 V before ``ok`` to 0.99 V after it, and to 1.04 V with no load. The clamp switch's source and body are on the resistor's end as well, so both switches share a source and the wider clamp turns off last. With the 91 um resistor the output peaks at 0.93 V at fast_hot (signoff sim startup, schematic) and at 0.99 V with no load (scratch copy, no load).
@@ -185,16 +188,16 @@ Each block's shortest bench ran once outside CI at the crossings of the specific
      - Result
    * - regulator, stability (``signoff sim --at vdd=2.1``, schematic)
      - ff, 70 C, 2.1 V
-     - 77.6 and 74.3 deg at 10 and 50 uA, 71.4 deg idle
+     - 78.4 and 76.6 deg at 10 and 50 uA, 70.8 deg idle
    * - reference and regulator, startup (``signoff sim --at vdd=2.1``, schematic)
      - ff, 70 C, 2.1 V
-     - settles in 66.3 us
+     - settles in 44.9 us
    * - reference, reference bench (nominal sample, schematic)
      - ss, -20 C, best-case passives
-     - spread 0.80%, drift 0.54%, 0.177 uA, line 0.30 %/V, ``ib_ota`` 6.0 nA
+     - spread 0.82%, drift 0.54%, 0.170 uA, line 0.09 %/V, ``ib_ota`` 6.0 nA
    * - reference, reference bench (nominal sample, schematic)
      - ff, 70 C, worst-case passives
-     - spread 1.90%, drift 0.42%, 0.409 uA, line 0.25 %/V, ``ib_ota`` 11.1 nA
+     - spread 1.90%, drift 0.42%, 0.344 uA, line 0.24 %/V, ``ib_ota`` 11.1 nA
    * - core, core bench's runs from zero and from the settled rail at 7 dBm (extracted)
      - ss, -20 C, best-case passives
      - highest rail at 7 dBm 3.054 V against 3.2 V, lowest well -0.150 V

@@ -152,3 +152,8 @@ The first cut was read as a design review of its netlists, benches and waveforms
      - logic reset on an allowed step
      - None yet. The load-step figures are for a held rail.
      - ``load_step_reset`` in ``signoff/pending``
+   * - 26
+     - At slow_cold and 2.1 V, sample 48 rested at 0.787 V with ``ok`` low, since the replica's 10% current margin lay within its stacks' mismatch.
+     - die never starts
+     - Replica compared at half a unit, stacks of six devices.
+     - rows rest_start and rest_start_reset
