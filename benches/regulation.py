@@ -13,7 +13,7 @@ def main():
     temp_c = float(os.environ["SIGNOFF_TEMP"])
     try:
         die = trimming.trim_die("regulation")
-        outputs = [trimming.held_output(rail_v, die["code"], temp_c, f"held_{rail_v:g}v") for rail_v in RAIL_ENDS_V]
+        outputs = [trimming.held_output(rail_v, die["code"], temp_c, f"rest_{rail_v:g}v", rest=True) for rail_v in RAIL_ENDS_V]
     except trimming.TrimRefused as refused:
         print(f"untrimmed_pct = {refused.untrimmed_pct:.4f}")
         sys.exit(f"regulation: the die is out of the ladder's reach, so no trimmed figure: {refused}")

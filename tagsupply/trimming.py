@@ -14,14 +14,17 @@ BITS = 6
 
 CODE_LINE = re.compile(r"^code = (\d+)$", re.MULTILINE)
 
-# a start from rest ramps the rail up in RAMP_US, and the output is read twice, 50 us apart,
-# and must agree within SETTLED_V
-RAMP_US = 10
-SETTLE = """tran 0.2u 300u 240u uic
-meas tran vout_early find v(vout) at=250u
+# the output is read twice, 50 us apart, and must agree within SETTLED_V
+READ = """meas tran vout_early find v(vout) at=250u
 meas tran vout_dc find v(vout) at=300u
 print vout_early vout_dc"""
+SETTLE = f"tran 0.2u 300u 240u\n{READ}"
 SETTLED_V = 0.2e-3
+
+# A start from rest ramps the rail up in RAMP_US. Its step is held to 0.1 us, since at 0.2 us a
+# fast_hot die at -20 C stopped with "timestep too small" where ok rises.
+RAMP_US = 10
+REST_SETTLE = f"tran 0.1u 300u 240u uic\n{READ}"
 
 NODE_VECTOR = re.compile(r"v\(([\w.\[\]#]+)\)")
 HELD_NODE = re.compile(r"vrect|trim\d")
@@ -35,16 +38,16 @@ def supply_body(rail_v, code, temp_c, load_a=LOAD_A, control=None, reset=False, 
     """The supply side fed from a held rail, trim code and load as parameters.
 
     Every run of one die uses this text with other .param and .temp values and start only, so that
-    the mismatch drawn from the seed is the same die. With rest, the rail ramps up from zero, the
-    load is the resistor that draws load_a at the target output, and the default analysis lets the
-    supply start and settle and prints the output at two times. Otherwise the rail and the load are
-    held from the start, and the transient starts near the regulated state. With reset, the window
+    the mismatch drawn from the seed is the same die. With rest, the rail ramps up from zero and the
+    load is the resistor that draws load_a at the target output. Otherwise the rail and the load are
+    held from the start, and the transient starts near the regulated state. The default analysis lets
+    the supply settle and prints the output at two times. With reset, the window
     comparator takes the reference's reset bias and the synchroniser runs on the bench clock; both
     follow the supply's instances, so the die stays the same.
     """
     trims = " ".join(f"trim{bit}" for bit in reversed(range(BITS)))
     drivers = "\n".join(f"etrim{bit} trim{bit} 0 vout 0 {{bit{bit}}}" for bit in range(BITS))
-    analysis = control or SETTLE
+    analysis = control or (REST_SETTLE if rest else SETTLE)
     reset_bias = "ib_por" if reset else "vout"
     reset_parts = f"\n* reset\n{bench.reset()}\n{bench.clock()}\n" if reset else ""
     if rest:
@@ -102,9 +105,9 @@ def settled_state(rail_v, code, temp_c, load_a, name, **runs):
     return state
 
 
-def held_output(rail_v, code, temp_c, name, **runs):
-    """Settled output of the supply started from rest on a rail ramped to rail_v."""
-    found = spice.run(supply_body(rail_v, code, temp_c, rest=True), name, **runs)
+def held_output(rail_v, code, temp_c, name, rest=False, **runs):
+    """Settled output of the supply on a rail held at rail_v, or started from rest on a rail ramped to it."""
+    found = spice.run(supply_body(rail_v, code, temp_c, rest=rest), name, **runs)
     if "vout_dc" not in found or "vout_early" not in found:
         raise spice.SimulationError(f"{name}: no output voltage printed")
     if abs(found["vout_dc"] - found["vout_early"]) > SETTLED_V:
