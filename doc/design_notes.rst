@@ -162,6 +162,9 @@ Simulation
 Second operating point of the supply
    The supply has a second DC solution with the reference off, in which an ideal sink pulls the output below ground (-0.08 V at 2.727 V, code 32, tt). Gmin and source stepping both fail to leave it. The held-rail decks hold the main nodes near their regulated levels in the transient's initial solution, settle for 300 us, and read the output twice 50 us apart, which must agree within 0.2 mV (at 3.2 V the release sink's held copy is still decaying from its start level at 150 us, which moved the output by up to 0.8 mV over 150 to 200 us in four of 48 regulation runs). The chain takes its supply state from the last point of a 200 us settling transient, and the rejection and stability benches give every node's last value as a ``.nodeset`` to their AC operating points. A bare operating point read 33 dB of rejection at fast_hot and 2.1 V, and the stability deck's hand-kept nodesets had to be interpolated by corner and rail and named every internal node of the reference.
 
+Start from rest at a 0.2 us step
+   The regulation bench's outputs at 2.1 and 3.2 V are taken after a start from rest on a rail ramped up in 10 us. At a 0.2 us step the start of fast_hot sample 5 at -20 C and 3.2 V stopped with "timestep too small" on ``vout`` at 33.5 us, where ``ok`` rose and the level shifter in the ``ota`` flipped (sign-off run of d3c3442). At 0.1 us the same deck runs through and settles at 0.8461 V, so every start from rest takes a 0.1 us step, as the startup and rest_start decks do. The two trim readings at 27 C still start near the regulated state, since the finer step would add about 14 s to every trimmed run.
+
 Whole-chain operating point
    The operating point of the whole chain does not converge with the reset comparator's hysteresis, ``por_sync`` and the logic load present, and ngspice then falls back to a transient start from zero. The chain solves the supply side alone on the held rail first and holds its nodes at that solution while the operating point of the rest is found.
 

@@ -41,9 +41,9 @@ def supply_body(rail_v, code, temp_c, load_a=LOAD_A, control=None, reset=False, 
     the mismatch drawn from the seed is the same die. With rest, the rail ramps up from zero and the
     load is the resistor that draws load_a at the target output. Otherwise the rail and the load are
     held from the start, and the transient starts near the regulated state. The default analysis lets
-    the supply settle and prints the output at two times. With reset, the window
-    comparator takes the reference's reset bias and the synchroniser runs on the bench clock; both
-    follow the supply's instances, so the die stays the same.
+    the supply settle and prints the output at two times. With reset, the window comparator takes the
+    reference's reset bias and the synchroniser runs on the bench clock; both follow the supply's
+    instances, so the die stays the same.
     """
     trims = " ".join(f"trim{bit}" for bit in reversed(range(BITS)))
     drivers = "\n".join(f"etrim{bit} trim{bit} 0 vout 0 {{bit{bit}}}" for bit in range(BITS))
